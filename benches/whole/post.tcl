@@ -1,0 +1,228 @@
+#!/usr/bin/env tclsh
+# Calibrates and rebuilds the four probes of the whole run and prints its figures.
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. .. tcl]
+package require kaosa
+source [file join $here schedule.tcl]
+
+source [file join $here .. waves.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+if {![info exists env(SIGNOFF_VDD)]} { fail "SIGNOFF_VDD is not set" }
+set vdd $env(SIGNOFF_VDD)
+set root [file normalize [file join $here .. ..]]
+if {![file exists [file join $root build rtl kaosa_ctrl.vvp]]} {
+    fail "build/rtl/kaosa_ctrl.vvp is missing, so the control register never ran"
+}
+
+set path [file join $folder whole.txt]
+read_waves $path {time iout dout beat bl blref se clki}
+
+set plan [whole::plan]
+set period $whole::period
+set failures 0
+set checks 0
+set half [expr {$vdd / 2.0}]
+
+# ROM READS
+# DOUT is latched after SE and read 8 ns into each ROM cycle.
+set dout_errors 0
+set reads 0
+set m 0
+foreach row [dict get $plan address] {
+    set t [expr {$m * $period + 8e-9}]
+    if {$t < [lindex $times end]} {
+        set bit [expr {[at dout $t] > $half ? 1 : 0}]
+        if {$bit != [lindex $whole::rows $row]} { incr dout_errors }
+        incr reads
+    }
+    incr m
+}
+incr failures $dout_errors
+incr checks $reads
+
+# CALIBRATION AND REBUILT WAVES
+set clock_crossings [rising clki $half]
+set rebuilt {}
+set refused {}
+foreach segment [dict get $plan segments] {
+    set probe [dict get $segment probe]
+    set sweep {}
+    foreach level [dict get $segment sweep] {
+        lassign $level v n length
+        set readings {}
+        for {set k 1} {$k <= $length} {incr k} {
+            lappend readings [at iout [whole::read_time [expr {$n + $k}]]]
+        }
+        lappend sweep [list $v $readings]
+    }
+    if {[catch {kaosa::calibrate $sweep -from $vdd} cal]} {
+        puts "probe $probe: $cal"
+        lappend refused $probe
+        continue
+    }
+    puts "probe $probe calibration:"
+    puts [kaosa::record $cal]
+    set calibration($probe) $cal
+
+    set first [dict get $segment first]
+    set currents {}
+    for {set n [expr {$first - 1}]} {$n < $first + [dict get $segment samples]} {incr n} {
+        lappend currents [at iout [whole::read_time $n]]
+    }
+    if {[catch {kaosa::unshare $cal $currents} values]} {
+        puts "probe $probe: $values"
+        lappend refused $probe
+        continue
+    }
+    set wave [kaosa::order $values [whole::sample_time $first] $whole::ts $period]
+    dict set rebuilt $probe [dict create wave $wave first $first values $values]
+}
+foreach probe $refused {
+    puts "probe $probe refused its data"
+    incr failures
+}
+
+# ALIGNMENT TO THE REBUILT ROM CLOCK
+if {![dict exists $rebuilt 3]} {
+    puts "the clock probe gave no rebuilt clock, so no waveform is judged"
+    set clock_offset {}
+} elseif {[catch {kaosa::clock_crossing [dict get $rebuilt 3 wave] $half $period} clock_offset]} {
+    puts "rebuilt clock: $clock_offset"
+    incr failures
+    set clock_offset {}
+}
+
+# the simulated ROM clock's crossing nearest to a time
+proc nearest_crossing {t} {
+    global clock_crossings
+    set best [lindex $clock_crossings 0]
+    foreach c $clock_crossings {
+        if {abs($c - $t) < abs($best - $t)} { set best $c }
+    }
+    return $best
+}
+
+# pairs {node rebuilt} of a probe, each sample against its node at the same time
+# after the simulated ROM clock's crossing as the rebuilt sample after the rebuilt one
+proc pairs {probe node} {
+    global rebuilt clock_offset period
+    set result {}
+    set first [dict get $rebuilt $probe first]
+    set k 0
+    foreach value [dict get $rebuilt $probe values] {
+        set t [whole::sample_time [expr {$first + $k}]]
+        set after [expr {fmod(fmod($t, $period) - $clock_offset + 2 * $period, $period)}]
+        set crossing [nearest_crossing [expr {$t - $after}]]
+        lappend result [list [at $node [expr {$crossing + $after}]] $value]
+        incr k
+    }
+    return $result
+}
+
+# rebuilt wave of a probe on the rebuilt clock's time axis
+proc aligned {probe} {
+    global rebuilt clock_offset period
+    set result {}
+    foreach point [dict get $rebuilt $probe wave] {
+        lassign $point t v
+        lappend result [list [expr {fmod($t - $clock_offset + 2 * $period, $period)}] $v]
+    }
+    lsort -real -index 0 $result
+}
+
+# simulated crossing of a node after the ROM clock's crossing, in the last full ROM cycle
+# of a probe's window
+proc simulated_after {probe node edge} {
+    global rebuilt half period
+    set first [dict get $rebuilt $probe first]
+    set end [whole::sample_time [expr {$first + 99}]]
+    set crossing [nearest_crossing [expr {$end - 1.5 * $period}]]
+    set wave [window $node $crossing [expr {$crossing + $period}]]
+    expr {[kaosa::crossing $wave $half $edge] - $crossing}
+}
+
+set bitline_error ""
+set se_excess ""
+if {$clock_offset ne ""} {
+    # bitline and reference bitline
+    foreach {probe node} {0 bl 1 blref} {
+        if {![dict exists $rebuilt $probe]} continue
+        set rms [expr {1e3 * [kaosa::rms_error [pairs $probe $node] -window {0.1 2.0} -count used]}]
+        puts [format "probe %d: %.2f mV rms over %d samples" $probe $rms $used]
+        if {$probe == 0} { set bitline_error $rms }
+        if {$rms > 30} { incr failures }
+        incr checks
+    }
+
+    # sense enable and ROM clock crossings
+    foreach {probe node edges} {2 se {rise fall} 3 clki {fall}} {
+        if {![dict exists $rebuilt $probe]} continue
+        set wave [aligned $probe]
+        foreach edge $edges {
+            set built [kaosa::crossing $wave $half $edge]
+            set simulated [simulated_after $probe $node $edge]
+            set error [expr {1e12 * ($built - $simulated)}]
+            puts [format "probe %d %s crossing: rebuilt %.1f ps, simulated %.1f ps" $probe $edge [expr {$built * 1e12}] [expr {$simulated * 1e12}]]
+            if {abs($error) > 100} { incr failures }
+            incr checks
+        }
+    }
+
+    # sense enable rise time
+    if {[dict exists $rebuilt 2]} {
+        set built [kaosa::rise_time [aligned 2] 0 $vdd]
+        set first [dict get $rebuilt 2 first]
+        set crossing [nearest_crossing [expr {[whole::sample_time [expr {$first + 99}]] - 1.5 * $period}]]
+        set simulated [kaosa::rise_time [window se $crossing [expr {$crossing + $period}]] 0 $vdd]
+        set se_excess [expr {1e12 * ($built - $simulated)}]
+        puts [format "sense enable rise: rebuilt %.1f ps, simulated %.1f ps" [expr {$built * 1e12}] [expr {$simulated * 1e12}]]
+    }
+}
+
+# BEAT
+# From 20 cycles after the clock probe's own window, each beat period of 100 cycles
+# must hold exactly one rising BEAT. Windows are centred between the expected edges.
+set segment [lindex [dict get $plan segments] 0]
+set from [whole::rise [expr {[dict get $segment first] + [dict get $segment samples] + 20}]]
+set edges {}
+foreach t [rising beat $half] { if {$t >= $from} { lappend edges $t } }
+set beat [expr {100 * $whole::ts}]
+set beat_failures 0
+set beat_checks 0
+if {[llength $edges] == 0} {
+    incr beat_failures
+    incr beat_checks
+} else {
+    set start [expr {[lindex $edges 0] - 0.5 * $beat}]
+    while {$start < $from} { set start [expr {$start + $beat}] }
+    while {$start + $beat <= [lindex $times end]} {
+        set count 0
+        foreach t $edges { if {$t >= $start && $t < $start + $beat} { incr count } }
+        if {$count != 1} { incr beat_failures }
+        incr beat_checks
+        set start [expr {$start + $beat}]
+    }
+}
+incr failures $beat_failures
+incr checks $beat_checks
+
+# CPU TIME
+set cpu ""
+set log [file join $folder run.log]
+if {[file exists $log]} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu
+}
+if {$cpu eq ""} { fail "no analysis time in $log" }
+
+puts "dout_errors = $dout_errors"
+puts "beat_failures = $beat_failures"
+if {$bitline_error ne ""} { puts [format "bitline_error_mv = %.3f" $bitline_error] }
+if {$se_excess ne ""} { puts [format "se_rise_excess_ps = %.1f" $se_excess] }
+puts "function_failures = $failures"
+puts "function_checks = $checks"
+puts [format "cpu_s_per_cycle = %.3f" [expr {$cpu / [dict get $plan cycles]}]]

@@ -1,0 +1,102 @@
+namespace eval whole {
+    variable period 10e-9        ;# ROM clock
+    variable ts 10.1e-9          ;# sampling clock
+    variable delay 0.5e-9        ;# first rise of the sampling clock
+    variable rows {1 0 0 1 0 1 1 0}
+    variable levels {2.1 1.8 1.5 1.2 0.9 0.6 0.3 0.0}
+    variable preset 10           ;# VCAL at VDD first, which absorbs the kick of selecting the probe
+    variable hold 13             ;# r^13 of a 0.3 V step is 0.6 mV at r = 0.62
+    variable vdd_hold 10         ;# C1 charged to VDD before M1 first closes
+    variable samples 100
+    variable drop 2
+    variable alternate 10        ;# ROM cycles of alternating data after M1 first closes
+    variable order {3 2 1 0}
+}
+
+# TIMES OF A SAMPLING CYCLE
+# A control or VCAL change made in cycle n is taken by the register at the falling
+# edge of cycle n and first acts on the track phase of cycle n + 1.
+proc whole::rise {n} {
+    variable delay
+    variable ts
+    expr {$delay + $n * $ts}
+}
+proc whole::control_time {n} { expr {[rise $n] + 1e-9} }
+proc whole::vcal_time {n} { expr {[rise $n] + 7e-9} }
+proc whole::sample_time {n} { expr {[rise $n] + 5.05e-9} }
+# sample n is held on C2 from phase 2 of cycle n, and read at the end of the next track phase
+proc whole::read_time {n} { expr {[rise [expr {$n + 1}]] + 4.75e-9} }
+
+# ROM cycle in which a time falls
+proc whole::rom_cycle {t} {
+    variable period
+    expr {int(floor($t / $period))}
+}
+
+# THE RUN
+# Returns a dict: cycles, rom_cycles, segments (one dict a probe) and address
+# (row read in each ROM cycle).
+proc whole::plan {} {
+    variable levels
+    variable preset
+    variable hold
+    variable vdd_hold
+    variable samples
+    variable drop
+    variable alternate
+    variable order
+    variable period
+
+    set n 3
+    set segments {}
+    set alternating {}
+    foreach probe $order {
+        set start $n
+        set sweep {}
+        set at [expr {$n + $preset}]
+        foreach level $levels {
+            lappend sweep [list $level $at $hold]
+            incr at $hold
+        }
+
+        # The bitline probe first closes M1 about 150 ps before SE of a read of 1,
+        # the worst case for the kick into a high bitline. The reference probe
+        # is not held to this phase, since waiting for it costs up to 99 cycles.
+        set extra 0
+        if {$probe == 0} {
+            while {1} {
+                set close [expr {[rise [expr {$at + $vdd_hold + $extra + 1}]] + 1.74e-9}]
+                set phase [expr {$close - $period * [rom_cycle $close]}]
+                if {$phase > 1.2e-9 && $phase < 1.45e-9} break
+                incr extra
+            }
+        }
+        set precharge [list $at [expr {$vdd_hold + $extra}]]
+        set track [expr {$at + $vdd_hold + $extra}]
+        set first [expr {$track + 1 + $drop}]
+        if {$probe in {0 1}} {
+            set close [expr {[rise [expr {$track + 1}]] + 1.74e-9}]
+            lappend alternating [list [rom_cycle $close] $alternate]
+            set first [expr {$track + 1 + int(ceil($alternate * 10.0 / 10.1)) + $drop}]
+        }
+        lappend segments [dict create probe $probe start $start sweep $sweep \
+            precharge $precharge track $track first $first samples $samples]
+        set n [expr {$first + $samples}]
+    }
+
+    # ROM rows: the programmed rows once, then row 1 (a 0), with alternating
+    # rows 0 and 1 while a bitline probe first runs
+    set cycles [expr {$n + 1}]
+    set rom_cycles [expr {int(ceil([rise $cycles] / $period)) + 1}]
+    set address {}
+    for {set m 0} {$m < $rom_cycles} {incr m} {
+        lappend address [expr {$m < 8 ? $m : 1}]
+    }
+    foreach item $alternating {
+        lassign $item begin count
+        for {set m $begin} {$m < $begin + $count} {incr m} {
+            lset address $m [expr {($m - $begin) % 2 == 0 ? 0 : 1}]
+        }
+    }
+    dict create cycles $cycles rom_cycles $rom_cycles segments $segments address $address
+}

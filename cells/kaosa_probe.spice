@@ -1,0 +1,26 @@
+.subckt kaosa_probe IN VCAL ISUM HOLD2 PHI1T PHI1C PHI2 SELB VDDH VSS
+
+* TRACK, CALIBRATION AND TRANSFER SWITCHES
+* M1, M3 and M2 share one diffusion on HOLD1, so each carries a third of it.
+* With a 5 V gate an NMOS alone passes 0 to 2.1 V, and a PMOS half would add load.
+XM1 IN PHI1T HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
+* replica of M1 on C1, so calibration sees M1's pedestal
+XM3 VCAL PHI1C HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
+XM2 HOLD2 PHI2 HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
+
+* HOLD CAPACITORS
+* smallest MIM that capm.1 allows, for the least load on the probed node
+XC1 HOLD1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* with the bootstrapped gate of M4 this sets r near 0.58
+XC2 HOLD2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* V-TO-I CONVERTER
+* body at VDDH raises Vt at full-scale current and keeps M4 saturated at 0 V input.
+* W 2 rather than 4 halves its gate on C2, which brings r from 0.63 to 0.58.
+XM4 ISUM HOLD2 SOURCE VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=0.5 pd=5.2 ps=2.5
+* 21 kohm, for a transfer that a cubic fits and a bootstrapped gate
+XRDEG RAIL SOURCE VSS sky130_fd_pr__res_high_po_0p35 l=20
+* disable at the rail, so it adds no drop at the drain of M4
+XM5 RAIL SELB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.0 as=2.4 pd=4.5 ps=9.2
+
+.ends kaosa_probe

@@ -1,0 +1,152 @@
+namespace eval kaosa {
+    namespace export crossing rise_time rms_error worst count_mismatch
+}
+
+# CROSSINGS
+
+proc kaosa::Crossings {wave level edge} {
+    set times {}
+    foreach point [lrange $wave 0 end-1] after [lrange $wave 1 end] {
+        lassign $point t0 v0
+        lassign $after t1 v1
+        if {($edge eq "rise" && $v0 < $level && $v1 >= $level)
+                || ($edge eq "fall" && $v0 > $level && $v1 <= $level)} {
+            lappend times [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    return $times
+}
+
+proc kaosa::crossing {wave level edge} {
+    if {$edge ni {rise fall}} {
+        Refuse measure "edge '$edge' is not rise or fall"
+    }
+    if {![IsNumber $level]} {
+        Refuse measure "level '$level' is not a finite number"
+    }
+    CheckWave measure $wave
+    set times [Crossings $wave $level $edge]
+    if {[llength $times] == 0} {
+        Refuse measure "no $edge crossing of $level"
+    }
+    lindex $times 0
+}
+
+# 10% to 90% of the first rising edge that reaches 90%, timed from the last
+# 10% crossing before it
+proc kaosa::rise_time {wave lo hi} {
+    foreach {name value} [list lo $lo hi $hi] {
+        if {![IsNumber $value]} {
+            Refuse measure "$name '$value' is not a finite number"
+        }
+    }
+    if {$hi <= $lo} {
+        Refuse measure "hi $hi is not above lo $lo"
+    }
+    CheckWave measure $wave
+    set bottom [expr {$lo + 0.1 * ($hi - $lo)}]
+    set top [expr {$lo + 0.9 * ($hi - $lo)}]
+    set ends [Crossings $wave $top rise]
+    if {[llength $ends] == 0} {
+        Refuse measure "wave does not rise through 90% ($top)"
+    }
+    set end [lindex $ends 0]
+    set start ""
+    foreach t [Crossings $wave $bottom rise] {
+        if {$t <= $end} {
+            set start $t
+        }
+    }
+    if {$start eq ""} {
+        Refuse measure "wave does not rise through 10% ($bottom) before its 90% crossing"
+    }
+    expr {$end - $start}
+}
+
+# ERRORS
+
+proc kaosa::rms_error {pairs args} {
+    set window {0.1 2.0}
+    set countName ""
+    foreach {option value} $args {
+        switch -- $option {
+            -window {
+                set window $value
+            }
+            -count {
+                set countName $value
+            }
+            default {
+                Refuse measure "unknown option '$option', use -window or -count"
+            }
+        }
+    }
+    if {[llength $args] % 2} {
+        Refuse measure "option '[lindex $args end]' has no value"
+    }
+    if {[llength $window] != 2 || ![IsNumber [lindex $window 0]]
+            || ![IsNumber [lindex $window 1]] || [lindex $window 0] > [lindex $window 1]} {
+        Refuse measure "window '$window' is not {low high}"
+    }
+    lassign $window low high
+
+    set squares 0.0
+    set count 0
+    foreach pair $pairs {
+        if {[catch {llength $pair} size] || $size != 2
+                || ![IsNumber [lindex $pair 0]] || ![IsNumber [lindex $pair 1]]} {
+            Refuse measure "pair '$pair' is not {reference measured}"
+        }
+        lassign $pair reference measured
+        if {$reference < $low || $reference > $high} {
+            continue
+        }
+        set squares [expr {$squares + ($measured - $reference) ** 2}]
+        incr count
+    }
+    if {$count == 0} {
+        Refuse measure "no reference lies in the window $low to $high"
+    }
+    if {$countName ne ""} {
+        upvar 1 $countName used
+        set used $count
+    }
+    expr {sqrt($squares / $count)}
+}
+
+proc kaosa::worst {values} {
+    if {[catch {llength $values} size] || $size == 0} {
+        Refuse measure "no values"
+    }
+    set result ""
+    foreach v $values {
+        if {![IsNumber $v]} {
+            Refuse measure "value '$v' is not a finite number"
+        }
+        if {$result eq "" || abs($v) > abs($result)} {
+            set result $v
+        }
+    }
+    return $result
+}
+
+# Numbers compare by value, anything else as text
+proc kaosa::count_mismatch {expected got} {
+    if {[catch {llength $expected} wanted] || [catch {llength $got} size]} {
+        Refuse measure "inputs are not lists"
+    }
+    if {$wanted != $size} {
+        Refuse measure "$wanted expected values against $size"
+    }
+    set count 0
+    foreach a $expected b $got {
+        if {[IsNumber $a] && [IsNumber $b]} {
+            if {$a != $b} {
+                incr count
+            }
+        } elseif {$a ne $b} {
+            incr count
+        }
+    }
+    return $count
+}

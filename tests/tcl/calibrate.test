@@ -1,0 +1,248 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# GOOD SWEEPS
+
+test calibrate-1.1 {typical sweep gives the dictionary keys} -body {
+    set cal [typicalCalibration]
+    lsort [dict keys $cal]
+} -result {coef drop imax imin lag_mv levels ratios residual_mv vmax vmin}
+
+test calibrate-1.2 {span and current span of the typical sweep} -body {
+    set cal [typicalCalibration]
+    list [dict get $cal vmin] [dict get $cal vmax] \
+        [format %.6e [dict get $cal imin]] [format %.6e [dict get $cal imax]] \
+        [llength [dict get $cal levels]]
+} -result [list 0.0 2.1 [format %.6e [probe_model::current 2.1]] \
+    [format %.6e [probe_model::current 0.0]] 8]
+
+test calibrate-1.3 {settled currents match the model's DC transfer} -body {
+    set cal [typicalCalibration]
+    set worst 0.0
+    foreach entry [dict get $cal levels] {
+        lassign $entry v current
+        set error [expr {abs($current / [probe_model::current $v] - 1.0)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    set worst
+} -match below -result 1e-6
+
+test calibrate-1.4 {r per level follows the model within 0.0003} -body {
+    set cal [typicalCalibration]
+    set worst 0.0
+    foreach entry [dict get $cal ratios] {
+        lassign $entry v r
+        set worst [expr {max($worst, abs($r - [probe_model::ratio $v]))}]
+    }
+    set worst
+} -match below -result 0.0003
+
+test calibrate-1.5 {the exact cubic of the model fits with no residual} -body {
+    dict get [typicalCalibration] residual_mv
+} -match below -result 0.001
+
+test calibrate-1.6 {level inverts the cubic to better than 1 uV} -body {
+    set cal [typicalCalibration]
+    set coef [dict get $cal coef]
+    set worst 0.0
+    for {set k 0} {$k <= 210} {incr k} {
+        set v [expr {$k * 0.01}]
+        set back [kaosa::level $cal [kaosa::Cubic $coef $v]]
+        set worst [expr {max($worst, abs($back - $v))}]
+    }
+    set worst
+} -match below -result 1e-6
+
+test calibrate-1.7 {up and down sweeps agree within 1 mV over 0.1 to 2.0 V (R2)} -body {
+    set levels [probe_model::levels]
+    set up [kaosa::calibrate [probe_model::sweep $levels 12 0.0] -from 0.0]
+    set down [kaosa::calibrate [probe_model::sweep [lreverse $levels] 12 2.1] -from 2.1]
+    set worst 0.0
+    for {set k 10} {$k <= 200} {incr k} {
+        set v [expr {$k * 0.01}]
+        set current [kaosa::Cubic [dict get $up coef] $v]
+        set worst [expr {max($worst, abs([kaosa::level $down $current] - $v))}]
+    }
+    set worst
+} -match below -result 0.001
+
+test calibrate-1.8 {first step unknown without -from} -body {
+    set cal [kaosa::calibrate [probe_model::sweep [probe_model::levels] 12 0.4]]
+    expr {abs([kaosa::level $cal [probe_model::current 1.0]] - 1.0)}
+} -match below -result 1e-5
+
+test calibrate-1.9 {a rising transfer at the select scale calibrates too} -setup {
+    set saved [list $probe_model::coef $probe_model::gain]
+    set probe_model::coef {4.0e-5 1.1e-4 -2.0e-5 2.0e-6}
+    set probe_model::gain 1.0
+} -body {
+    set cal [typicalCalibration]
+    list [expr {[dict get $cal imax] > [dict get $cal imin]}] \
+        [format %.6f [kaosa::level $cal [probe_model::current 1.37]]]
+} -cleanup {
+    lassign $saved probe_model::coef probe_model::gain
+} -result {1 1.370000}
+
+test calibrate-1.10 {ratio interpolates against level and holds beyond the ends} -body {
+    set cal [dict create ratios {{0.5 0.56} {1.5 0.58}}]
+    list [kaosa::ratio $cal 0.0] [format %.4f [kaosa::ratio $cal 1.0]] \
+        [format %.4f [kaosa::ratio $cal 1.25]] [kaosa::ratio $cal 2.1]
+} -result {0.56 0.5700 0.5750 0.58}
+
+test calibrate-1.11 {a level with too small a step borrows r from its nearest neighbour} -body {
+    set levels {0.0 0.3 0.6 0.9 1.2 1.2005 1.5 1.8 2.1}
+    set cal [kaosa::calibrate [probe_model::sweep $levels 12] -from 0.0]
+    set table [dict get $cal levels]
+    expr {[lindex $table 5 2] == [lindex $table 4 2]}
+} -result 1
+
+test calibrate-1.12 {record prints one line per level and the residual} -body {
+    llength [split [kaosa::record [typicalCalibration]] \n]
+} -result 9
+
+# REFUSED SWEEPS
+
+test calibrate-2.1 {seven levels are refused} -body {
+    kaosa::calibrate [lrange [typicalSweep] 0 6] -from 0.0
+} -returnCodes error -match glob -result {calibration refused: 7 levels, fewer than 8}
+
+test calibrate-2.2 {a span that stops at 1.8 V is refused} -body {
+    set levels {0.0 0.225 0.45 0.675 0.9 1.125 1.35 1.575 1.8}
+    kaosa::calibrate [probe_model::sweep $levels 12] -from 0.0
+} -returnCodes error -match glob -result {calibration refused: span 0.0 to 1.8 V*}
+
+test calibrate-2.3 {a span that starts at 10 mV is refused} -body {
+    set levels {0.01 0.3 0.6 0.9 1.2 1.5 1.8 2.1}
+    kaosa::calibrate [probe_model::sweep $levels 12 0.01] -from 0.01
+} -returnCodes error -match glob -result {calibration refused: span 0.01 to 2.1 V*}
+
+test calibrate-2.4 {a five-cycle hold at r 0.57 is refused} -setup {
+    set probe_model::ratioFixed 0.57
+} -body {
+    kaosa::calibrate [typicalSweep 5] -from 0.0
+} -cleanup {
+    set probe_model::ratioFixed ""
+} -returnCodes error -match glob -result {calibration refused: level * V is held too short*}
+
+test calibrate-2.5 {a ten-cycle hold on 0.3 V steps is refused at these ratios} -body {
+    kaosa::calibrate [typicalSweep 10] -from 0.0
+} -returnCodes error -match glob -result {calibration refused: level * V is held too short*}
+
+test calibrate-2.6 {a transfer that folds back is refused} -setup {
+    set saved $probe_model::coef
+    set probe_model::coef {2.0e-4 -1.6e-4 6.0e-5 0.0}
+} -body {
+    kaosa::calibrate [typicalSweep] -from 0.0
+} -cleanup {
+    set probe_model::coef $saved
+} -returnCodes error -match glob -result {calibration refused: settled currents are not strictly monotonic*}
+
+test calibrate-2.7 {a non-numeric reading is refused} -body {
+    set sweep [typicalSweep]
+    lset sweep 3 1 4 6.1e-4x
+    kaosa::calibrate $sweep -from 0.0
+} -returnCodes error -match glob -result {calibration refused: level 4 (0.8999*) has a reading '6.1e-4x'*}
+
+test calibrate-2.8 {a level with no readings is refused} -body {
+    set sweep [typicalSweep]
+    lset sweep 2 [list 0.6 {}]
+    kaosa::calibrate $sweep -from 0.0
+} -returnCodes error -match glob -result {calibration refused: level 3 (0.6 V) has no readings}
+
+test calibrate-2.9 {a level given without its reading list is refused} -body {
+    set sweep [typicalSweep]
+    lset sweep 2 [list 0.6]
+    kaosa::calibrate $sweep -from 0.0
+} -returnCodes error -match glob -result {calibration refused: level 3 (0.6 V) has no readings}
+
+test calibrate-2.10 {three readings are refused} -body {
+    set sweep [typicalSweep]
+    lset sweep 5 1 [lrange [lindex $sweep 5 1] 0 2]
+    kaosa::calibrate $sweep -from 0.0
+} -returnCodes error -match glob -result {calibration refused: level 6 * has 3 readings, fewer than 4}
+
+test calibrate-2.11 {NaN and Inf readings are refused} -body {
+    set sweep [typicalSweep]
+    lset sweep 1 1 2 NaN
+    set first [catch {kaosa::calibrate $sweep -from 0.0} message]
+    lset sweep 1 1 2 Inf
+    set second [catch {kaosa::calibrate $sweep -from 0.0} other]
+    list $first [string match {calibration refused:*'NaN'*} $message] \
+        $second [string match {calibration refused:*'Inf'*} $other]
+} -result {1 1 1 1}
+
+test calibrate-2.12 {a level applied twice is refused} -body {
+    set levels {0.0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 0.9}
+    kaosa::calibrate [probe_model::sweep $levels 12] -from 0.0
+} -returnCodes error -match glob -result {calibration refused: level 0.9 V is applied twice}
+
+test calibrate-2.13 {a non-numeric level voltage is refused} -body {
+    set sweep [typicalSweep]
+    lset sweep 4 0 1.2V
+    kaosa::calibrate $sweep -from 0.0
+} -returnCodes error -match glob -result {calibration refused: level 5 has a voltage '1.2V'*}
+
+test calibrate-2.14 {flat readings give no r and are refused} -body {
+    set sweep {}
+    foreach v [probe_model::levels] {
+        set current [probe_model::current $v]
+        lappend sweep [list $v [lrepeat 12 $current]]
+    }
+    kaosa::calibrate $sweep -from 0.0
+} -returnCodes error -match glob -result {calibration refused: no level settles*}
+
+test calibrate-2.15 {an unknown option is refused} -body {
+    kaosa::calibrate [typicalSweep] -start 0.0
+} -returnCodes error -match glob -result {calibration refused: unknown option '-start'*}
+
+# SWEEP FILES
+
+test sweep-1.1 {the typical sweep file reads and calibrates} -body {
+    set sweep [kaosa::read_sweep [file join $cases sweep_typical.txt]]
+    set cal [kaosa::calibrate $sweep -from 0.0]
+    list [llength $sweep] [format %.4f [kaosa::level $cal [probe_model::current 1.0]]]
+} -result {8 1.0000}
+
+test sweep-1.2 {a written sweep reads back unchanged} -setup {
+    set sweep [typicalSweep]
+    set lines [lmap entry $sweep {concat [lindex $entry 0] [lindex $entry 1]}]
+    set file [makeFile "# vcal readings\n[join $lines \n]" roundtrip.txt]
+} -body {
+    expr {[kaosa::read_sweep $file] eq $sweep}
+} -cleanup {
+    removeFile roundtrip.txt
+} -result 1
+
+test sweep-2.1 {a non-numeric reading in a file is refused} -body {
+    kaosa::read_sweep [file join $cases sweep_text_reading.txt]
+} -returnCodes error -match glob -result {calibration refused: *sweep_text_reading.txt line 6: '7.4O2e-04' is not a finite number}
+
+test sweep-2.2 {a level with no readings in a file is refused} -body {
+    kaosa::read_sweep [file join $cases sweep_empty_level.txt]
+} -returnCodes error -match glob -result {calibration refused: *sweep_empty_level.txt line 5: level 0.6 V has no readings}
+
+test sweep-2.3 {a NaN reading in a file is refused} -body {
+    kaosa::read_sweep [file join $cases sweep_nan.txt]
+} -returnCodes error -match glob -result {calibration refused: *sweep_nan.txt line 9: 'nan' is not a finite number}
+
+test sweep-2.4 {a line cut inside a number is refused} -body {
+    kaosa::read_sweep [file join $cases sweep_cut_line.txt]
+} -returnCodes error -match glob -result {calibration refused: *sweep_cut_line.txt line 10: '2.785463e-' is not a finite number}
+
+test sweep-2.5 {a file cut after seven levels reads but does not calibrate} -body {
+    set sweep [kaosa::read_sweep [file join $cases sweep_seven_levels.txt]]
+    kaosa::calibrate $sweep -from 0.0
+} -returnCodes error -match glob -result {calibration refused: 7 levels, fewer than 8}
+
+test sweep-2.6 {a missing file is refused} -body {
+    kaosa::read_sweep [file join $cases no_such_sweep.txt]
+} -returnCodes error -match glob -result {calibration refused: cannot read sweep file *}
+
+test sweep-2.7 {a file of comments only is refused} -setup {
+    set file [makeFile "# no levels\n\n" comments.txt]
+} -body {
+    kaosa::read_sweep $file
+} -cleanup {
+    removeFile comments.txt
+} -returnCodes error -match glob -result {calibration refused: * holds no levels}
+
+cleanupTests
