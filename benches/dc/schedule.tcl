@@ -16,9 +16,10 @@ proc dc::plan {} {
         set start $n
         incr n $whole::preset
         set sweep {}
+        set length [expr {$probe == 3 ? $whole::clock_hold : $whole::hold}]
         foreach level $whole::levels {
-            lappend sweep [list $level $n $whole::hold]
-            incr n $whole::hold
+            lappend sweep [list $level $n $length]
+            incr n $length
         }
         set track $n
         set levels {}
@@ -27,6 +28,9 @@ proc dc::plan {} {
             incr n $test_hold
         }
         lappend segments [dict create probe $probe start $start sweep $sweep track $track tests $levels]
+
+        # The last level's last sample is read in the next cycle, before the next probe is selected.
+        incr n
     }
     dict create cycles [expr {$n + 1}] segments $segments
 }

@@ -104,7 +104,7 @@ proc nearest_crossing {t} {
     return $best
 }
 
-# pairs {node rebuilt} of a probe, each sample against its node at the same time
+# triples {node rebuilt after} of a probe, each sample against its node at the same time
 # after the simulated ROM clock's crossing as the rebuilt sample after the rebuilt one
 proc pairs {probe node} {
     global rebuilt clock_offset period
@@ -115,7 +115,7 @@ proc pairs {probe node} {
         set t [whole::sample_time [expr {$first + $k}]]
         set after [expr {fmod(fmod($t, $period) - $clock_offset + 2 * $period, $period)}]
         set crossing [nearest_crossing [expr {$t - $after}]]
-        lappend result [list [at $node [expr {$crossing + $after}]] $value]
+        lappend result [list [at $node [expr {$crossing + $after}]] $value $after]
         incr k
     }
     return $result
@@ -146,10 +146,23 @@ proc simulated_after {probe node edge} {
 set bitline_error ""
 set se_excess ""
 if {$clock_offset ne ""} {
+    # rebuilt samples against their nodes, for the datasheet's plots
+    foreach {probe node} {0 bl 1 blref 2 se 3 clki} {
+        if {![dict exists $rebuilt $probe]} continue
+        set channel [open [file join $folder rebuilt_$probe.txt] w]
+        foreach triple [lsort -real -index 2 [pairs $probe $node]] {
+            lassign $triple simulated value after
+            puts $channel "$after $value $simulated"
+        }
+        close $channel
+    }
+
     # bitline and reference bitline
     foreach {probe node} {0 bl 1 blref} {
         if {![dict exists $rebuilt $probe]} continue
-        set rms [expr {1e3 * [kaosa::rms_error [pairs $probe $node] -window {0.1 2.0} -count used]}]
+        set both {}
+        foreach triple [pairs $probe $node] { lappend both [lrange $triple 0 1] }
+        set rms [expr {1e3 * [kaosa::rms_error $both -window {0.1 2.0} -count used]}]
         puts [format "probe %d: %.2f mV rms over %d samples" $probe $rms $used]
         if {$probe == 0} { set bitline_error $rms }
         if {$rms > 30} { incr failures }

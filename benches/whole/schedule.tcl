@@ -5,7 +5,8 @@ namespace eval whole {
     variable rows {1 0 0 1 0 1 1 0}
     variable levels {2.1 1.8 1.5 1.2 0.9 0.6 0.3 0.0}
     variable preset 10           ;# VCAL at VDD first, which absorbs the kick of selecting the probe
-    variable hold 13             ;# r^13 of a 0.3 V step is 0.6 mV at r = 0.62
+    variable hold 14             ;# r^14 of a 0.3 V step is 0.6 mV at r = 0.64
+    variable clock_hold 16       ;# the beat comparator on its C2 takes the clock probe's r to 0.67
     variable vdd_hold 10         ;# C1 charged to VDD before M1 first closes
     variable samples 100
     variable drop 2
@@ -40,6 +41,7 @@ proc whole::plan {} {
     variable levels
     variable preset
     variable hold
+    variable clock_hold
     variable vdd_hold
     variable samples
     variable drop
@@ -54,9 +56,10 @@ proc whole::plan {} {
         set start $n
         set sweep {}
         set at [expr {$n + $preset}]
+        set length [expr {$probe == 3 ? $clock_hold : $hold}]
         foreach level $levels {
-            lappend sweep [list $level $at $hold]
-            incr at $hold
+            lappend sweep [list $level $at $length]
+            incr at $length
         }
 
         # The bitline probe first closes M1 about 150 ps before SE of a read of 1,

@@ -1,6 +1,6 @@
 # kaosa_ctrl
 
-kaosa_ctrl is the control register of the sampler. It registers PSEL, PEN, CAL and TEN on the rising edge of the sampling clock CLKS and drives RUN, SEL and CALM to the core. Every output comes straight from a flop, so no input reaches an output within a cycle. The RTL is rtl/kaosa_ctrl.sv.
+kaosa_ctrl is the control register of the sampler. It registers PSEL, PEN, CAL and TEN on the rising edge of its clock and drives RUN, SEL and CALM to the core. In the whole circuit that clock is CLKS through a kit inverter, so the register takes the falling edge of CLKS and its outputs reach the core's 5 V latches while phase 1 is low. Every output comes straight from a flop, so no input reaches an output within a cycle. The RTL is rtl/kaosa_ctrl.sv.
 
 ## Ports
 
@@ -95,7 +95,7 @@ The deck defines the model, because the path to the compiled file can't go in a 
 .model kaosa_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kaosa_ctrl.vvp"] delay=50p
 ```
 
-The deck must also include the standard cell SPICE (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), define `.param vdd`, and use VSS as node 0. The instance is:
+The deck must define `.param vdd` and use VSS as node 0. The standard cells come from the kit's libs.ref/sky130_fd_sc_hd/spice, which the sign-off set-up adds for each kit cell that a netlist names, so the deck does not include that file itself. The instance is:
 
 ```
 X1 CLKS RST_N PSEL0 PSEL1 PEN CAL TEN RUN0 RUN1 RUN2 RUN3 SEL0 SEL1 SEL2 SEL3
@@ -124,7 +124,7 @@ Notes on the set-up:
 - ivlng drives every Verilog input to 0 when the run starts. RST_N should still be held low for the first clock cycle so that the state never depends on it.
 - A .model with {vdd} inside the subcircuit is accepted, and the level follows the deck's parameter.
 - A path in sim_args is taken from the folder where ngspice runs. A relative path works only from the project root, so the deck should give `$ROOT/build/rtl/kaosa_ctrl.vvp`.
-- When the compiled file is missing, ngspice prints "Unable to open input file", runs on with every output at 0 and exits with status 0. The whole-circuit deck must build the file first, and its function figures must not pass when the probes never run.
+- When the compiled file is missing, ngspice prints "Unable to open input file", runs on with every output at 0 and exits with status 0. `make rtl` builds the file, and the whole bench's post exits with an error when it is missing.
 - The kit's buf_2 netlist has no junction areas on its devices, so the buffers carry no junction capacitance.
 
 ## Design failures
