@@ -196,27 +196,23 @@ if {$clock_offset ne ""} {
 
 # BEAT
 # From 20 cycles after the clock probe's own window, each beat period of 100 cycles
-# must hold exactly one rising BEAT. Windows are centred between the expected edges.
+# must hold exactly one rising BEAT. The periods start where the sample falls half a
+# ROM period from the clock's rising edge, halfway between two expected edges.
 set segment [lindex [dict get $plan segments] 0]
-set from [whole::rise [expr {[dict get $segment first] + [dict get $segment samples] + 20}]]
-set edges {}
-foreach t [rising beat $half] { if {$t >= $from} { lappend edges $t } }
-set beat [expr {100 * $whole::ts}]
+set begin [expr {[dict get $segment first] + [dict get $segment samples] + 20}]
+while {fmod([whole::sample_time $begin], $period) < 5e-9 || fmod([whole::sample_time $begin], $period) >= 5.1e-9} {
+    incr begin
+}
+set edges [rising beat $half]
 set beat_failures 0
 set beat_checks 0
-if {[llength $edges] == 0} {
-    incr beat_failures
-    incr beat_checks
-} else {
-    set start [expr {[lindex $edges 0] - 0.5 * $beat}]
-    while {$start < $from} { set start [expr {$start + $beat}] }
-    while {$start + $beat <= [lindex $times end]} {
-        set count 0
-        foreach t $edges { if {$t >= $start && $t < $start + $beat} { incr count } }
-        if {$count != 1} { incr beat_failures }
-        incr beat_checks
-        set start [expr {$start + $beat}]
+for {set n $begin} {[whole::rise [expr {$n + 100}]] <= [lindex $times end]} {incr n 100} {
+    set count 0
+    foreach t $edges {
+        if {$t >= [whole::rise $n] && $t < [whole::rise [expr {$n + 100}]]} { incr count }
     }
+    if {$count != 1} { incr beat_failures }
+    incr beat_checks
 }
 incr failures $beat_failures
 incr checks $beat_checks

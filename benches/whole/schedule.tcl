@@ -6,12 +6,12 @@ namespace eval whole {
     variable levels {2.1 1.8 1.5 1.2 0.9 0.6 0.3 0.0}
     variable preset 10           ;# VCAL at VDD first, which absorbs the kick of selecting the probe
     variable hold 14             ;# r^14 of a 0.3 V step is 0.6 mV at r = 0.64
-    variable clock_hold 16       ;# the beat comparator on its C2 takes the clock probe's r to 0.67
+    variable clock_hold 24       ;# the beat comparator on its C2 takes the clock probe's r to 0.74 and more
     variable vdd_hold 10         ;# C1 charged to VDD before M1 first closes
     variable samples 100
     variable drop 2
     variable alternate 10        ;# ROM cycles of alternating data after M1 first closes
-    variable order {3 2 1 0}
+    variable order {3 2 0 1}
 }
 
 # TIMES OF A SAMPLING CYCLE
