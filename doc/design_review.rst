@@ -104,8 +104,10 @@ stands in signoff/pending.
      - high
      - Each calibration ends with ten cycles at VCAL = VDD, so C1 starts at
        the bitline's level. The whole run reads alternating data for ten
-       cycles after the bitline probe first closes, about 150 ps before SE of
-       a read of 1, and every read counts in function_failures.
+       cycles after each bitline probe first closes, and the bitline probe's
+       first closing is placed about 150 ps before SE of a read of 1 (the
+       reference probe's is not held to a phase). Every read counts in
+       function_failures.
      - whole bench (dout_errors).
    * - S2
      - Rows that the specification sets on the extracted layout

@@ -20,7 +20,23 @@ A probe tracks its node on C1 during phase 1 and shares the charge with C2 in ph
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from one `make check` run in a clean clone (`signoff run signoff/kaosa.toml`, benches named in the second column). No figure comes from the extracted layout or the model, which are not built. The full list of what is open is signoff/pending, which CI prints.
+
+| Row | Bench | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| added capacitance, bitline | load | 5% | 3.88% | 4.16% | 4.00% | met (schematic) |
+| added capacitance, SE | load | 12 fF | 4.47 fF | 5.31 fF | 4.52 fF | met (schematic) |
+| added capacitance, ROM clock | load | 12 fF | 4.46 fF | 5.31 fF | 4.46 fF | met (schematic) |
+| leakage into a probed node | leak | 1 nA | | | 0.135 nA | met |
+| rail power, one probe at 0.1 V | power | 15 mW | 5.32 mW | | | met |
+| saturation margin, M4 and select mirror | sat | 100 mV min | | 469 mV | 474 mV | met (project row) |
+| control register bench, reset test | logic | 0 | 0 of 8453, 0 unknown | | | met |
+| gm spread, sigma of 20 samples | gm | 3% | 2.30% | | | stretch, met |
+| calibrated DC error | dc | 10 mV | 39.7 mV | refused | refused | open |
+| whole circuit, function failures | whole | 0 | 3 | 3 | 9 | open |
+| bitline error, SE rise excess | whole | 15 or 30 mV, 300 ps | not measured | not measured | not measured | open |
+
+In the whole run every one of the 1058 ROM reads is correct at all three corners and in the five mismatch samples, including the ten alternating reads after each bitline probe first closes, and every beat period holds one BEAT at typical and slow_cold. The probes' calibrations are refused in the whole circuit (r up to 0.75, and currents just past the span from nodes at 0 V), so no waveform is rebuilt yet. The whole run costs about 2.7 CPU seconds a sampling cycle over 1048 cycles, and that `make check` took 3288 s of wall time on 8 cores.
 
 ## Use
 

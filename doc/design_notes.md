@@ -48,10 +48,17 @@ The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spa
 
 - The first load bench drove each node through 100 ohm alone. Trapezoidal integration rang on the source currents by several microamps, and the window averages gave 5.8 fF at typical and 4.6 fF at slow_cold. Each probed node now has a twin without a probe on the same real load, and the figure is the difference of their currents.
 - Selecting a probe moves the source of its M4 by volts and kicks HOLD2 by about 0.6 V through the gate-source capacitance. The first gm bench read a probe three cycles after selecting it and gave a ratio of 29%. Each calibration now starts with ten cycles at VCAL = VDD, and the gm bench waits 18 cycles.
-- M4 at W 4 gave r = 0.63, and the calibration refused 12-cycle holds (2 mV left of a 0.3 V step). M4 is now W 2 (r 0.58), and the hold is 13 cycles.
-- The plain beat inverter on the clock probe's HOLD2 raised its r to 0.66, and to 0.69 near the inverter's threshold, through the Miller effect on its overlaps. The input stage is now cascoded.
+- M4 at W 4 gave r = 0.63, and the calibration refused 12-cycle holds (2 mV left of a 0.3 V step). M4 is now W 2 (r 0.57 to 0.62), and each level is held 14 cycles.
+- The plain beat inverter on the clock probe's HOLD2 raised its r to 0.66, and to 0.69 near the inverter's threshold, through the Miller effect on its overlaps. The input stage is now cascoded and minimum size. In the whole circuit the clock probe still reached r = 0.74 near 1.2 V, and 16-cycle holds were refused, so the clock probe's levels are held 24 cycles. The comparator's load also leaves the clock probe's cubic at 11 mV rms (dc bench, typical). Moving the comparator off C2 is open.
 - The dc bench first selected the next probe in the cycle whose sample was still to be read, so the last test level of each probe read the next probe. Each probe's run now ends one cycle later.
 - A dummy switch driven from VDDH, which turns on after M1 or M3 opens, made the pedestal positive (+0.29 to +0.60 V) but more level dependent, and the cubic residual grew from 6.6 mV to 13.6 mV rms (scratch run, schematic, typical). It was taken out. This is the first recorded attempt on the dc_error row.
 - In the whole run the upper cells must not include the listed leaf blocks, which the simulation set-up supplies. The first rom_column.spice did, and ngspice warned of each subcircuit defined twice.
 
 The ROM column's own failures are in doc/rom_column.md, and those of the control register in doc/kaosa_ctrl.md.
+- In the whole circuit (make check, schematic) the calibrations measured r of 0.67 to 0.75 at some levels, against 0.57 to 0.62 for the core alone in the dc bench, so 14-cycle holds were refused on probe 1 at typical, on probes 1 and 2 at slow_cold and on probes 0 and 1 at fast_hot. At fast_hot the 2.1 V level of probe 2 and the 0 V level in the dc bench did not settle at all (ratio just above 1). The SE and clock probes, whose nodes sit at 0 V for half the period, gave currents up to 50 uV of IOUT past the end of the calibrated span, beyond its 5 mV margin, and were refused. With no rebuilt clock no waveform is judged, so bitline_error and se_rise_excess are not measured yet. We have not yet separated how much of the scatter in r is numerical (reltol 1e-3 on IOUT) and how much is coupling from the ROM's activity into the hold nodes. This is the first recorded attempt on the function rows.
+
+## Open items
+
+- The whole run takes 1048 sampling cycles, most of them calibration (four sweeps of eight levels), and costs about 2.5 CPU seconds a cycle with the ROM, the core, the control register and the kit buffers (about 540 MOS devices). Its corner and mismatch runs set the CI wall time.
+- The benches run at ngspice's default reltol of 1e-3. IOUT sits near 30 mV, so its tolerance is about 30 uV, or about 4 mV at the input. The gm bench's nominal ratio moved from 98.5% to 101.3% between reltol 1e-3 and 1e-4 (scratch runs, schematic, typical), and reltol 1e-4 costs about three times the CPU time. The error rows carry this until it is settled.
+- The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
