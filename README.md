@@ -36,7 +36,7 @@ Every figure below is from the schematic (no layout is drawn yet), from one `mak
 | whole circuit, function failures | whole | 0 | 3 | 3 | 9 | open |
 | bitline error, SE rise excess | whole | 15 or 30 mV, 300 ps | not measured | not measured | not measured | open |
 
-In the whole run every one of the 1058 ROM reads is correct at all three corners and in the five mismatch samples, including the ten alternating reads after each bitline probe first closes, and every beat period holds one BEAT at typical and slow_cold. The probes' calibrations are refused in the whole circuit (r up to 0.75, and currents just past the span from nodes at 0 V), so no waveform is rebuilt yet. The whole run costs about 2.7 CPU seconds a sampling cycle over 1048 cycles, and that `make check` took 3288 s of wall time on 8 cores.
+In the whole run every one of the 1058 ROM reads is correct at all three corners and in the five mismatch samples, including the ten alternating reads after each bitline probe first closes, and every beat period holds one BEAT at typical and slow_cold. The probes' calibrations are mostly refused in the whole circuit (r up to 0.82 at some levels, and currents just past the span from nodes at 0 V), so at the three corners no waveform is rebuilt yet. In mismatch sample 3 at typical, where only the SE probe was refused, the rebuilt bitline came within 7.15 mV rms of its node and the reference bitline within 7.43 mV rms, and the rebuilt ROM clock's falling edge within 16 ps of the node's (whole bench, schematic, not a row's figure). The whole run costs about 2.7 CPU seconds a sampling cycle over 1048 cycles, and that `make check` took 3288 s of wall time on 8 cores.
 
 ## Use
 
