@@ -70,3 +70,12 @@ proc rising {name level} {
     }
     return $result
 }
+
+# IOUT readings of a level applied in sampling cycle n and held for length cycles
+proc readings {n length} {
+    set result {}
+    for {set k 1} {$k <= $length} {incr k} {
+        lappend result [at iout [whole::read_time [expr {$n + $k}]]]
+    }
+    return $result
+}

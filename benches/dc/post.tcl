@@ -12,15 +12,6 @@ if {![info exists env(SIGNOFF_VDD)]} { fail "SIGNOFF_VDD is not set" }
 set vdd $env(SIGNOFF_VDD)
 read_waves [file join $folder dc.txt] {time iout}
 
-# readings of a level applied in cycle n and held for length cycles
-proc readings {n length} {
-    set result {}
-    for {set k 1} {$k <= $length} {incr k} {
-        lappend result [at iout [whole::read_time [expr {$n + $k}]]]
-    }
-    return $result
-}
-
 set errors {}
 foreach segment [dict get [dc::plan] segments] {
     set probe [dict get $segment probe]

@@ -15,12 +15,7 @@ proc dc::plan {} {
     foreach probe {0 1 2 3} {
         set start $n
         incr n $whole::preset
-        set sweep {}
-        set length [expr {$probe == 3 ? $whole::clock_hold : $whole::hold}]
-        foreach level $whole::levels {
-            lappend sweep [list $level $n $length]
-            incr n $length
-        }
+        set sweep [whole::sweep $probe n]
         set track $n
         set levels {}
         foreach level $tests {

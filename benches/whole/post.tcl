@@ -51,11 +51,7 @@ foreach segment [dict get $plan segments] {
     set sweep {}
     foreach level [dict get $segment sweep] {
         lassign $level v n length
-        set readings {}
-        for {set k 1} {$k <= $length} {incr k} {
-            lappend readings [at iout [whole::read_time [expr {$n + $k}]]]
-        }
-        lappend sweep [list $v $readings]
+        lappend sweep [list $v [readings $n $length]]
     }
     if {[catch {kaosa::calibrate $sweep -from $vdd} cal]} {
         puts "probe $probe: $cal"
@@ -146,11 +142,13 @@ proc simulated_after {probe node edge} {
 set bitline_error ""
 set se_excess ""
 if {$clock_offset ne ""} {
-    # rebuilt samples against their nodes, for the datasheet's plots
+    # rebuilt samples against their nodes, also written for the datasheet's plots
+    set compared {}
     foreach {probe node} {0 bl 1 blref 2 se 3 clki} {
         if {![dict exists $rebuilt $probe]} continue
+        dict set compared $probe [pairs $probe $node]
         set channel [open [file join $folder rebuilt_$probe.txt] w]
-        foreach triple [lsort -real -index 2 [pairs $probe $node]] {
+        foreach triple [lsort -real -index 2 [dict get $compared $probe]] {
             lassign $triple simulated value after
             puts $channel "$after $value $simulated"
         }
@@ -161,7 +159,7 @@ if {$clock_offset ne ""} {
     foreach {probe node} {0 bl 1 blref} {
         if {![dict exists $rebuilt $probe]} continue
         set both {}
-        foreach triple [pairs $probe $node] { lappend both [lrange $triple 0 1] }
+        foreach triple [dict get $compared $probe] { lappend both [lrange $triple 0 1] }
         set rms [expr {1e3 * [kaosa::rms_error $both -window {0.1 2.0} -count used]}]
         puts [format "probe %d: %.2f mV rms over %d samples" $probe $rms $used]
         if {$probe == 0} { set bitline_error $rms }
@@ -200,7 +198,8 @@ if {$clock_offset ne ""} {
 # ROM period from the clock's rising edge, halfway between two expected edges.
 set segment [lindex [dict get $plan segments] 0]
 set begin [expr {[dict get $segment first] + [dict get $segment samples] + 20}]
-while {fmod([whole::sample_time $begin], $period) < 5e-9 || fmod([whole::sample_time $begin], $period) >= 5.1e-9} {
+proc phase {n} { expr {fmod([whole::sample_time $n], $::period)} }
+while {[phase $begin] < 5e-9 || [phase $begin] >= 5.1e-9} {
     incr begin
 }
 set edges [rising beat $half]

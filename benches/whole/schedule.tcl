@@ -34,14 +34,27 @@ proc whole::rom_cycle {t} {
     expr {int(floor($t / $period))}
 }
 
+# CALIBRATION SWEEP
+# Levels {vcal cycle length} of a probe from cycle at, which is moved past the sweep.
+proc whole::sweep {probe atName} {
+    variable levels
+    variable hold
+    variable clock_hold
+    upvar 1 $atName at
+    set length [expr {$probe == 3 ? $clock_hold : $hold}]
+    set sweep {}
+    foreach level $levels {
+        lappend sweep [list $level $at $length]
+        incr at $length
+    }
+    return $sweep
+}
+
 # THE RUN
 # Returns a dict: cycles, rom_cycles, segments (one dict a probe) and address
 # (row read in each ROM cycle).
 proc whole::plan {} {
-    variable levels
     variable preset
-    variable hold
-    variable clock_hold
     variable vdd_hold
     variable samples
     variable drop
@@ -54,13 +67,8 @@ proc whole::plan {} {
     set alternating {}
     foreach probe $order {
         set start $n
-        set sweep {}
         set at [expr {$n + $preset}]
-        set length [expr {$probe == 3 ? $clock_hold : $hold}]
-        foreach level $levels {
-            lappend sweep [list $level $at $length]
-            incr at $length
-        }
+        set sweep [sweep $probe at]
 
         # The bitline probe first closes M1 about 150 ps before SE of a read of 1,
         # the worst case for the kick into a high bitline. The reference probe
