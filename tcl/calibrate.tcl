@@ -4,10 +4,12 @@ namespace eval kaosa {
     # REFUSAL LIMITS
     variable minimumLevels 8
     variable minimumReadings 4
+    variable fitReadings 3           ;# per level after the drop
     variable spanBottom 0.0          ;# V
     variable spanTop 2.1             ;# V
     variable spanTolerance 0.005     ;# V
-    variable lagLimit 0.001          ;# r^n times the step, V
+    variable lagLimit 0.001          ;# settling left after extrapolation, V
+    variable ratioCoverage 2.0       ;# standard errors of r
     variable duplicateTolerance 1e-6 ;# V
 
     # A node held at an end level (0 V on SE and CLK) gives currents on both
@@ -17,7 +19,11 @@ namespace eval kaosa {
     variable spanMargin 0.005        ;# V
 
     variable ratioIterations 50
+    variable fitIterations 40
     variable fitPasses 3
+    variable ratioGrid 0.05          ;# V, spacing of the r table
+    variable ratioTerms 3
+    variable bendSignificance 2.0    ;# standard errors
 }
 
 # SHARED HELPERS
@@ -125,77 +131,280 @@ proc kaosa::Invert {coef low high current} {
     Refuse reconstruction "inversion of current $current did not converge"
 }
 
-# SETTLING OF ONE LEVEL
+# SETTLING OVER THE SWEEP
 
-# Settled value from the last reading pairs, x = (x[k] - r x[k-1]) / (1 - r)
-proc kaosa::Extrapolate {values ratio drop} {
-    set count [llength $values]
-    set first [expr {max($drop + 1, $count - 3)}]
-    set sum 0.0
-    set pairs 0
-    for {set k $first} {$k < $count} {incr k} {
-        set now [lindex $values $k]
-        set before [lindex $values [expr {$k - 1}]]
-        if {$now eq "" || $before eq ""} {
-            continue
-        }
-        set sum [expr {$sum + ($now - $ratio * $before) / (1.0 - $ratio)}]
-        incr pairs
-    }
-    if {$pairs == 0} {
-        return ""
-    }
-    expr {$sum / $pairs}
-}
-
-# Fits e[k] = r e[k-1] to the deviations e from the settled value, over the
-# pairs whose earlier deviation is at least floor. The settled value needs r,
-# so the two are iterated. Returns {r level} or an empty list when fewer than
-# two pairs qualify. The level is the mean of the pair levels weighted as in
-# the fit, which is where a level-dependent r was actually measured.
-proc kaosa::SettlingRatio {values drop floor start} {
-    variable ratioIterations
-    set ratio $start
-    set result {}
-    for {set iteration 0} {$iteration < $ratioIterations} {incr iteration} {
-        set settled [Extrapolate $values $ratio $drop]
-        if {$settled eq ""} {
-            return {}
-        }
-        set products 0.0
-        set squares 0.0
-        set weighted 0.0
-        set pairs 0
-        for {set k [expr {$drop + 1}]} {$k < [llength $values]} {incr k} {
-            set now [lindex $values $k]
-            set before [lindex $values [expr {$k - 1}]]
-            if {$now eq "" || $before eq ""} {
-                continue
-            }
-            set earlier [expr {$before - $settled}]
-            if {abs($earlier) < $floor} {
-                continue
-            }
-            set later [expr {$now - $settled}]
-            set products [expr {$products + $earlier * $later}]
-            set squares [expr {$squares + $earlier * $earlier}]
-            set weighted [expr {$weighted + $earlier * $earlier * 0.5 * ($now + $before)}]
-            incr pairs
-        }
-        if {$pairs < 2} {
-            return {}
-        }
-        set next [expr {$products / $squares}]
-        set result [list $next [expr {$weighted / $squares}]]
-        if {abs($next - $ratio) < 1e-12} {
-            break
-        }
-        set ratio $next
-        if {$ratio <= 0.0 || $ratio >= 1.0} {
-            break
-        }
+proc kaosa::Ratio {ratio v} {
+    set result 0.0
+    foreach a [lreverse $ratio] {
+        set result [expr {$result * $v + $a}]
     }
     return $result
+}
+
+proc kaosa::RatioSlope {ratio v} {
+    set result 0.0
+    for {set i [expr {[llength $ratio] - 1}]} {$i >= 1} {incr i -1} {
+        set result [expr {$result * $v + $i * [lindex $ratio $i]}]
+    }
+    return $result
+}
+
+# Deviations from a level v over count readings, starting at first, each
+# transfer with r at the mean of the old and new level. Every row is
+# {e de/dfirst de/da0 de/da1 ...} for r = a0 + a1 V + a2 V^2.
+proc kaosa::Settle {v first ratio count} {
+    variable ratioIterations
+    set terms [llength $ratio]
+    set e $first
+    set byFirst 1.0
+    set byRatio [lrepeat $terms 0.0]
+    set rows [list [list $e $byFirst {*}$byRatio]]
+    for {set k 1} {$k < $count} {incr k} {
+        set previous $e
+        set next [expr {[Ratio $ratio [expr {$v + $previous}]] * $previous}]
+        for {set iteration 0} {$iteration < $ratioIterations} {incr iteration} {
+            set candidate [expr {[Ratio $ratio [expr {$v + 0.5 * ($next + $previous)}]] * $previous}]
+            set change [expr {abs($candidate - $next)}]
+            set next $candidate
+            if {$change < 1e-16} {
+                break
+            }
+        }
+        set mean [expr {$v + 0.5 * ($next + $previous)}]
+        set r [Ratio $ratio $mean]
+        set half [expr {0.5 * [RatioSlope $ratio $mean] * $previous}]
+
+        # Sensitivities of the implicit step e = r(mean) e_previous
+        set self [expr {1.0 - $half}]
+        set carried [expr {$r + $half}]
+        set byFirst [expr {$byFirst * $carried / $self}]
+        set power 1.0
+        set updated {}
+        foreach term $byRatio {
+            lappend updated [expr {($term * $carried + $previous * $power) / $self}]
+            set power [expr {$power * $mean}]
+        }
+        set byRatio $updated
+        set e $next
+        lappend rows [list $e $byFirst {*}$byRatio]
+    }
+    return $rows
+}
+
+# Residuals and Jacobian of the whole sweep. The parameters are the settled
+# current and the first deviation of every level, then the r(V) coefficients.
+# Within a level the readings follow the cubic's shape through the settled
+# current, so the cubic's own residual never enters the settling.
+proc kaosa::SweepModel {series voltages cubic parameters terms} {
+    set count [llength $voltages]
+    set size [expr {2 * $count + $terms}]
+    set settled [lrange $parameters 0 [expr {$count - 1}]]
+    set starts [lrange $parameters $count [expr {2 * $count - 1}]]
+    set ratio [lrange $parameters [expr {2 * $count}] end]
+    set residuals {}
+    set rows {}
+    set j 0
+    foreach readings $series v $voltages current $settled first $starts {
+        set base [Cubic $cubic $v]
+        foreach reading $readings path [Settle $v $first $ratio [llength $readings]] {
+            set e [lindex $path 0]
+            set slope [Slope $cubic [expr {$v + $e}]]
+            lappend residuals [expr {$reading - $current - [Cubic $cubic [expr {$v + $e}]] + $base}]
+            set row [lrepeat $size 0.0]
+            lset row $j 1.0
+            lset row [expr {$count + $j}] [expr {$slope * [lindex $path 1]}]
+            set i 0
+            foreach term [lrange $path 2 end] {
+                lset row [expr {2 * $count + $i}] [expr {$slope * $term}]
+                incr i
+            }
+            lappend rows $row
+        }
+        incr j
+    }
+    return [list $residuals $rows]
+}
+
+proc kaosa::SumSquares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Normal equations of a least-squares step, with the columns scaled to unit
+# length. Returns {matrix vector scales}.
+proc kaosa::NormalEquations {rows residuals size} {
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach row $rows residual $residuals {
+        set used [lsearch -all -not -exact -real $row 0.0]
+        foreach p $used {
+            set x [lindex $row $p]
+            lset vector $p [expr {[lindex $vector $p] + $x * $residual}]
+            foreach q $used {
+                lset matrix $p $q [expr {[lindex $matrix $p $q] + $x * [lindex $row $q]}]
+            }
+        }
+    }
+    set scales {}
+    for {set p 0} {$p < $size} {incr p} {
+        set diagonal [lindex $matrix $p $p]
+        lappend scales [expr {$diagonal > 0.0 ? 1.0 / sqrt($diagonal) : 1.0}]
+    }
+    for {set p 0} {$p < $size} {incr p} {
+        lset vector $p [expr {[lindex $vector $p] * [lindex $scales $p]}]
+        for {set q 0} {$q < $size} {incr q} {
+            lset matrix $p $q [expr {[lindex $matrix $p $q] * [lindex $scales $p] * [lindex $scales $q]}]
+        }
+    }
+    list $matrix $vector $scales
+}
+
+# Gaussian elimination with partial pivoting on a list of right-hand sides.
+# A pivot under 1e-12 of the unit diagonal means the columns are not
+# independent, and an empty list is returned.
+proc kaosa::Solve {matrix vectors} {
+    set size [llength $matrix]
+    set count [llength $vectors]
+    set augmented {}
+    for {set p 0} {$p < $size} {incr p} {
+        lappend augmented [concat [lindex $matrix $p] [lmap vector $vectors {lindex $vector $p}]]
+    }
+    set width [expr {$size + $count}]
+    for {set column 0} {$column < $size} {incr column} {
+        set best $column
+        for {set p [expr {$column + 1}]} {$p < $size} {incr p} {
+            if {abs([lindex $augmented $p $column]) > abs([lindex $augmented $best $column])} {
+                set best $p
+            }
+        }
+        if {abs([lindex $augmented $best $column]) < 1e-12} {
+            return {}
+        }
+        if {$best != $column} {
+            set swap [lindex $augmented $best]
+            lset augmented $best [lindex $augmented $column]
+            lset augmented $column $swap
+        }
+        set pivotRow [lindex $augmented $column]
+        set pivot [lindex $pivotRow $column]
+        for {set p [expr {$column + 1}]} {$p < $size} {incr p} {
+            set factor [expr {[lindex $augmented $p $column] / $pivot}]
+            if {$factor == 0.0} continue
+            set row [lindex $augmented $p]
+            for {set q $column} {$q < $width} {incr q} {
+                lset row $q [expr {[lindex $row $q] - $factor * [lindex $pivotRow $q]}]
+            }
+            lset augmented $p $row
+        }
+    }
+    set solutions {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [lrepeat $size 0.0]
+        for {set p [expr {$size - 1}]} {$p >= 0} {incr p -1} {
+            set row [lindex $augmented $p]
+            set sum [lindex $row [expr {$size + $k}]]
+            for {set q [expr {$p + 1}]} {$q < $size} {incr q} {
+                set sum [expr {$sum - [lindex $row $q] * [lindex $x $q]}]
+            }
+            lset x $p [expr {$sum / [lindex $row $p]}]
+        }
+        lappend solutions $x
+    }
+    return $solutions
+}
+
+# Gauss-Newton on the whole sweep, with the step halved while it does not
+# lower the sum of squares. Returns a dict of the parameters, residuals and
+# Jacobian, and the covariance of the r(V) coefficients per unit residual
+# variance (empty when the sweep does not separate them).
+proc kaosa::FitSweep {series voltages cubic parameters terms} {
+    variable fitIterations
+    set size [llength $parameters]
+    lassign [SweepModel $series $voltages $cubic $parameters $terms] residuals rows
+    set squares [SumSquares $residuals]
+    for {set iteration 0} {$iteration < $fitIterations} {incr iteration} {
+        lassign [NormalEquations $rows $residuals $size] matrix vector scales
+        set solution [Solve $matrix [list $vector]]
+        if {[llength $solution] == 0} {
+            break
+        }
+        set step [lmap x [lindex $solution 0] scale $scales {expr {$x * $scale}}]
+
+        set accepted 0
+        set factor 1.0
+        for {set halving 0} {$halving < 30} {incr halving} {
+            set trial [lmap p $parameters s $step {expr {$p + $factor * $s}}]
+            lassign [SweepModel $series $voltages $cubic $trial $terms] trialResiduals trialRows
+            set trialSquares [SumSquares $trialResiduals]
+            if {$trialSquares <= $squares} {
+                set accepted 1
+                break
+            }
+            set factor [expr {0.5 * $factor}]
+        }
+        if {!$accepted} {
+            break
+        }
+        set moved [tcl::mathfunc::max {*}[lmap s $step {expr {abs($factor * $s)}}]]
+        set parameters $trial
+        set residuals $trialResiduals
+        set rows $trialRows
+        set squares $trialSquares
+        if {$moved < 1e-13} {
+            break
+        }
+    }
+
+    # Columns of the inverse for the r(V) coefficients
+    lassign [NormalEquations $rows $residuals $size] matrix vector scales
+    set first [expr {$size - $terms}]
+    set units {}
+    for {set p $first} {$p < $size} {incr p} {
+        set unit [lrepeat $size 0.0]
+        lset unit $p 1.0
+        lappend units $unit
+    }
+    set covariance {}
+    set inverse [Solve $matrix $units]
+    if {[llength $inverse] > 0} {
+        set p 0
+        foreach column $inverse {
+            set row {}
+            for {set q 0} {$q < $terms} {incr q} {
+                lappend row [expr {[lindex $column [expr {$first + $q}]] \
+                    * [lindex $scales [expr {$first + $p}]] * [lindex $scales [expr {$first + $q}]]}]
+            }
+            lappend covariance $row
+            incr p
+        }
+    }
+    dict create parameters $parameters residuals $residuals rows $rows \
+        squares $squares covariance $covariance
+}
+
+# Change of a level's settled value for a unit shift of r, with the level's
+# settled value and first deviation refitted. The columns are the readings'
+# sensitivities to the first deviation and to r.
+proc kaosa::ExtrapolationShift {startColumn ratioColumn} {
+    set count [llength $startColumn]
+    set sx 0.0
+    set sxx 0.0
+    set sy 0.0
+    set sxy 0.0
+    foreach x $startColumn y $ratioColumn {
+        set sx [expr {$sx + $x}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sy [expr {$sy + $y}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set determinant [expr {$count * $sxx - $sx * $sx}]
+    if {$determinant <= 0.0} {
+        return Inf
+    }
+    expr {-($sxx * $sy - $sx * $sxy) / $determinant}
 }
 
 # SWEEP INPUT
@@ -294,9 +503,15 @@ proc kaosa::read_sweep {file} {
 # CALIBRATION
 
 proc kaosa::calibrate {sweep args} {
-    variable fitPasses
-    variable spanMargin
+    variable fitReadings
+    variable lagLimit
+    variable ratioCoverage
+    variable ratioGrid
+    variable ratioTerms
+    variable bendSignificance
 
+    # -from is still checked, but every level's first deviation is fitted, so
+    # the step into the first level is no longer needed.
     set from ""
     set drop 2
     set floor 0.002
@@ -335,200 +550,216 @@ proc kaosa::calibrate {sweep args} {
     set bottom [tcl::mathfunc::min {*}$voltages]
     set top [tcl::mathfunc::max {*}$voltages]
 
-    # Step of every level from the one held before it
-    set steps {}
-    set previous $from
-    foreach v $voltages {
-        lappend steps [expr {$previous eq "" ? "" : abs($v - $previous)}]
-        set previous $v
-    }
-
-    # FIRST PASS IN CURRENT
-    # Curvature of the transfer biases r here by about 1%, so this pass only
-    # gives the settled currents for a first cubic. The hold is judged after
-    # the last pass, because r from currents is far off where the transfer
-    # folds back.
-    set lows [lindex [lsort -real -index 0 $entries] 0 1]
-    set highs [lindex [lsort -real -index 0 $entries] end 1]
-    set currentFloor [expr {$floor * abs([lindex $highs end] - [lindex $lows end]) / ($top - $bottom)}]
-    set ratios {}
+    # READINGS IN USE
+    # Every level needs three readings after the drop, since two are taken up
+    # by its own settled current and first deviation.
     foreach entry $entries {
-        lappend ratios [lindex [SettlingRatio [lindex $entry 1] $drop $currentFloor 0.5] 0]
+        lassign $entry v values
+        set left [expr {[llength $values] - $drop}]
+        if {$left < $fitReadings} {
+            Refuse calibration "level $v V is held too short, [llength $values] readings leave $left after the first $drop, and r(V) needs $fitReadings a level"
+        }
     }
-    set ratios [Borrow $voltages $ratios]
-    set settled [SettledCurrents $entries $ratios $drop]
-    CheckMonotonic $voltages $settled
-    set coef [FitCubic [lmap v $voltages i $settled {list $v $i}]]
-    if {![IsMonotonic $coef [expr {$bottom - $spanMargin}] [expr {$top + $spanMargin}]]} {
-        Refuse calibration "the fitted cubic is not monotonic over $bottom to $top V"
+    set scale 0.0
+    foreach entry $entries {
+        foreach reading [lindex $entry 1] {
+            set scale [expr {max($scale, abs($reading))}]
+        }
+    }
+    if {$scale == 0.0} {
+        Refuse calibration "every reading is zero"
+    }
+    set series [lmap entry $entries {
+        lmap reading [lrange [lindex $entry 1] $drop end] {expr {$reading / $scale}}
+    }]
+
+    # FIRST ESTIMATE
+    # Successive differences settle by r whatever the settled value, so one r
+    # pooled over the sweep starts the fit.
+    set products 0.0
+    set squares 0.0
+    foreach readings $series {
+        set differences [lmap before [lrange $readings 0 end-1] now [lrange $readings 1 end] {
+            expr {$now - $before}
+        }]
+        foreach earlier [lrange $differences 0 end-1] later [lrange $differences 1 end] {
+            set products [expr {$products + $earlier * $later}]
+            set squares [expr {$squares + $earlier * $earlier}]
+        }
+    }
+    if {$squares == 0.0} {
+        Refuse calibration "no level settles over enough readings to measure r"
+    }
+    set pooled [expr {$products / $squares}]
+    if {$pooled <= 0.0 || $pooled >= 1.0} {
+        Refuse calibration [format "the readings settle with a pooled ratio of %.4f, outside 0 to 1" $pooled]
+    }
+    set settled [lmap readings $series {
+        set last [lindex $readings end]
+        expr {$last + $pooled * ($last - [lindex $readings end-1]) / (1.0 - $pooled)}
+    }]
+    set cubic [CheckedCubic $voltages $settled $bottom $top]
+
+    # Levels that take part in r(V), and its order
+    set starts {}
+    set settling 0
+    foreach readings $series v $voltages current $settled {
+        set start [expr {([lindex $readings 0] - $current) / [Slope $cubic $v]}]
+        lappend starts $start
+        if {abs($start) >= $floor} {
+            incr settling
+        }
+    }
+    if {$settling == 0} {
+        Refuse calibration "no level settles over enough readings to measure r"
+    }
+    set terms [expr {min($ratioTerms, $settling)}]
+    set ratio [concat $pooled [lrepeat [expr {$terms - 1}] 0.0]]
+
+    # JOINT FIT
+    # A bend in r(V) is kept only when it stands out of its own noise, since
+    # an unneeded term doubles the error of r at the ends of the span.
+    set fit [FitRatio $series $voltages $cubic [concat $settled $starts $ratio] $terms $bottom $top]
+    if {$terms == 3} {
+        set bend [lindex [dict get $fit ratio] 2]
+        if {abs($bend) < $bendSignificance * [lindex [dict get $fit errors] 2]} {
+            set terms 2
+            set parameters [lrange [dict get $fit parameters] 0 end-1]
+            set fit [FitRatio $series $voltages [dict get $fit cubic] $parameters $terms $bottom $top]
+        }
+    }
+    foreach key {parameters cubic ratio errors covariance rows residuals used} {
+        set $key [dict get $fit $key]
+    }
+    set settled [lrange $parameters 0 [expr {$count - 1}]]
+    set starts [lrange $parameters $count [expr {2 * $count - 1}]]
+
+    set steps [expr {max(1, int(ceil(($top - $bottom) / $ratioGrid - 1e-9)))}]
+    set ratioTable {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set v [expr {$bottom + ($top - $bottom) * $k / $steps}]
+        set r [Ratio $ratio $v]
+        if {$r <= 0.0 || $r >= 1.0} {
+            Refuse calibration [format "r(V) reaches %.4f at %.3f V, outside 0 to 1" $r $v]
+        }
+        lappend ratioTable [list $v $r]
     }
 
-    set firstLevels {}
-    set measured $ratios
-    set ratioLevels $voltages
-
-    # LATER PASSES IN LEVEL
-    # Readings mapped through the cubic settle geometrically, so r is fitted
-    # on levels. A reading outside the current span is left out of the fit.
-    for {set pass 1} {$pass < $fitPasses} {incr pass} {
-        set low [Cubic $coef $bottom]
-        set high [Cubic $coef $top]
-        if {$low > $high} {
-            lassign [list $high $low] low high
+    # HOLD
+    # The settling left after extrapolation is the shift of each settled value
+    # when r moves by ratioCoverage standard errors at its level.
+    set lags {}
+    set first 0
+    set j 0
+    foreach v $voltages readings $series {
+        set last [expr {$first + [llength $readings] - 1}]
+        set startColumn [lmap row [lrange $rows $first $last] {lindex $row [expr {$count + $j}]}]
+        set ratioColumn [lmap row [lrange $rows $first $last] {lindex $row [expr {2 * $count}]}]
+        set gradient {}
+        set power 1.0
+        foreach term $ratio {
+            lappend gradient $power
+            set power [expr {$power * $v}]
         }
-        set measured {}
-        set ratioLevels {}
-        set firstLevels {}
-        foreach entry $entries start $ratios {
-            set levels {}
-            foreach current [lindex $entry 1] {
-                if {$current < $low || $current > $high} {
-                    lappend levels ""
-                } else {
-                    lappend levels [Invert $coef $bottom $top $current]
-                }
-            }
-            lassign [SettlingRatio $levels $drop $floor $start] ratio where
-            lappend measured $ratio
-            lappend ratioLevels $where
-            if {[llength $firstLevels] == 0} {
-                set firstLevels $levels
+        set spread 0.0
+        foreach gp $gradient covarianceRow $covariance {
+            foreach gq $gradient element $covarianceRow {
+                set spread [expr {$spread + $gp * $gq * $element}]
             }
         }
-        set ratios [Borrow $voltages $measured]
-        set table [lsort -real -index 0 [lmap where $ratioLevels ratio $measured {
-            if {$ratio eq ""} continue
-            list $where $ratio
-        }]]
-        set settled [SettledCurrents $entries [lmap v $voltages {RatioLine $table $v}] $drop]
-        CheckMonotonic $voltages $settled
-        set coef [FitCubic [lmap v $voltages i $settled {list $v $i}]]
-        if {![IsMonotonic $coef [expr {$bottom - $spanMargin}] [expr {$top + $spanMargin}]]} {
-            Refuse calibration "the fitted cubic is not monotonic over $bottom to $top V"
+        set error [expr {sqrt(max(0.0, $spread))}]
+        set lag [expr {abs([ExtrapolationShift $startColumn $ratioColumn] * $ratioCoverage * $error / [Slope $cubic $v])}]
+        if {$lag >= $lagLimit} {
+            Refuse calibration [format "level %g V is held too short, %d readings after the first %d leave %.2f mV of settling at r %.4f +- %.4f" \
+                $v [llength $readings] $drop [expr {1000.0 * $lag}] [Ratio $ratio $v] [expr {$ratioCoverage * $error}]]
         }
+        lappend lags $lag
+        set first [expr {$last + 1}]
+        incr j
     }
-
-    # Unknown first step, taken from its first reading in use
-    if {[lindex $steps 0] eq ""} {
-        set ratio [lindex $ratios 0]
-        set settledLevel [Extrapolate $firstLevels $ratio $drop]
-        set estimate ""
-        for {set k $drop} {$k < [llength $firstLevels]} {incr k} {
-            set reading [lindex $firstLevels $k]
-            if {$reading ne "" && $settledLevel ne ""} {
-                set estimate [expr {abs($reading - $settledLevel) / pow($ratio, $k + 1)}]
-                break
-            }
-        }
-        if {$estimate eq ""} {
-            Refuse calibration "the step to the first level ([lindex $voltages 0] V) cannot be estimated, give -from"
-        }
-        lset steps 0 $estimate
-    }
-    set lags [CheckLag $voltages $entries $steps $ratios]
 
     # RESULT
+    set settled [lmap current $settled {expr {$current * $scale}}]
+    set cubic [FitCubic [lmap v $voltages i $settled {list $v $i}]]
     set squares 0.0
     foreach v $voltages current $settled {
-        set error [expr {($current - [Cubic $coef $v]) / [Slope $coef $v]}]
+        set error [expr {($current - [Cubic $cubic $v]) / [Slope $cubic $v]}]
         set squares [expr {$squares + $error * $error}]
     }
-    set ends [list [Cubic $coef $bottom] [Cubic $coef $top]]
+    set spread 0.0
+    set first 0
+    foreach v $voltages readings $series start $starts {
+        foreach residual [lrange $residuals $first [expr {$first + [llength $readings] - 1}]] \
+                path [Settle $v $start $ratio [llength $readings]] {
+            set error [expr {$residual * $scale / [Slope $cubic [expr {$v + [lindex $path 0]}]]}]
+            set spread [expr {$spread + $error * $error}]
+        }
+        incr first [llength $readings]
+    }
+    set ends [list [Cubic $cubic $bottom] [Cubic $cubic $top]]
     set levels {}
     set lagList {}
-    foreach v $voltages current $settled ratio $ratios lag $lags {
-        lappend levels [list $v $current $ratio]
+    foreach v $voltages current $settled lag $lags {
+        lappend levels [list $v $current [Ratio $ratio $v]]
         lappend lagList [list $v [expr {1000.0 * $lag}]]
     }
-    set ratioTable {}
-    foreach where $ratioLevels ratio $measured {
-        if {$ratio ne ""} {
-            lappend ratioTable [list $where $ratio]
-        }
-    }
     dict create \
-        coef $coef \
+        coef $cubic \
         vmin $bottom \
         vmax $top \
         imin [tcl::mathfunc::min {*}$ends] \
         imax [tcl::mathfunc::max {*}$ends] \
         levels [lsort -real -index 0 $levels] \
-        ratios [lsort -real -index 0 $ratioTable] \
+        ratios $ratioTable \
+        ratio_coef $ratio \
+        ratio_error $errors \
         lag_mv [lsort -real -index 0 $lagList] \
         residual_mv [expr {1000.0 * sqrt($squares / $count)}] \
+        reading_mv [expr {1000.0 * sqrt($spread / $used)}] \
         drop $drop
 }
 
-# A level whose step is too small for r takes r from the nearest level that has one
-proc kaosa::Borrow {voltages ratios} {
-    set known {}
-    foreach v $voltages ratio $ratios {
-        if {$ratio ne ""} {
-            if {$ratio <= 0.0 || $ratio >= 1.0} {
-                Refuse calibration "level $v V settles with ratio $ratio, outside 0 to 1"
-            }
-            lappend known [list $v $ratio]
-        }
+# Fit passes of the whole sweep, then the covariance of the r(V)
+# coefficients. Returns a dict of parameters, cubic, ratio, errors,
+# covariance, rows, residuals and used.
+proc kaosa::FitRatio {series voltages cubic parameters terms bottom top} {
+    variable fitPasses
+    set count [llength $voltages]
+    for {set pass 0} {$pass < $fitPasses} {incr pass} {
+        set fit [FitSweep $series $voltages $cubic $parameters $terms]
+        set parameters [dict get $fit parameters]
+        set cubic [CheckedCubic $voltages [lrange $parameters 0 [expr {$count - 1}]] $bottom $top]
     }
-    if {[llength $known] == 0} {
-        Refuse calibration "no level settles over enough readings to measure r"
+
+    set size [llength $parameters]
+    set used [llength [dict get $fit residuals]]
+    set unit [dict get $fit covariance]
+    if {[llength $unit] == 0} {
+        Refuse calibration "the sweep does not separate r(V) from the settled currents"
     }
-    set result {}
-    foreach v $voltages ratio $ratios {
-        if {$ratio eq ""} {
-            set distance Inf
-            foreach pair $known {
-                if {abs([lindex $pair 0] - $v) < $distance} {
-                    set distance [expr {abs([lindex $pair 0] - $v)}]
-                    set ratio [lindex $pair 1]
-                }
-            }
-        }
-        lappend result $ratio
+    set variance [expr {[dict get $fit squares] / ($used - $size)}]
+    set covariance [lmap row $unit {
+        lmap element $row {expr {$variance * $element}}
+    }]
+    set errors {}
+    for {set index 0} {$index < $terms} {incr index} {
+        lappend errors [expr {sqrt([lindex $covariance $index $index])}]
     }
-    return $result
+    dict create parameters $parameters cubic $cubic \
+        ratio [lrange $parameters [expr {2 * $count}] end] errors $errors \
+        covariance $covariance rows [dict get $fit rows] \
+        residuals [dict get $fit residuals] used $used
 }
 
-# r on the line through the measured ratios, extended beyond the end levels.
-# The settled value is extrapolated with r where the last readings sit, at the
-# level itself, rather than where r was measured on the way there.
-proc kaosa::RatioLine {table v} {
-    if {[llength $table] == 1} {
-        return [lindex $table 0 1]
+# Cubic through the settled currents, refused unless both are monotonic
+proc kaosa::CheckedCubic {voltages settled bottom top} {
+    variable spanMargin
+    CheckMonotonic $voltages $settled
+    set cubic [FitCubic [lmap v $voltages i $settled {list $v $i}]]
+    if {![IsMonotonic $cubic [expr {$bottom - $spanMargin}] [expr {$top + $spanMargin}]]} {
+        Refuse calibration "the fitted cubic is not monotonic over $bottom to $top V"
     }
-    set index 0
-    while {$index < [llength $table] - 2 && $v > [lindex $table [expr {$index + 1}] 0]} {
-        incr index
-    }
-    lassign [lindex $table $index] v0 r0
-    lassign [lindex $table [expr {$index + 1}]] v1 r1
-    expr {$r0 + ($r1 - $r0) * ($v - $v0) / ($v1 - $v0)}
-}
-
-proc kaosa::SettledCurrents {entries ratios drop} {
-    lmap entry $entries ratio $ratios {
-        Extrapolate [lindex $entry 1] $ratio $drop
-    }
-}
-
-# A level whose step is blank is skipped here and checked once estimated
-proc kaosa::CheckLag {voltages entries steps ratios} {
-    variable lagLimit
-    set lags {}
-    foreach v $voltages entry $entries step $steps ratio $ratios {
-        if {$step eq ""} {
-            lappend lags ""
-            continue
-        }
-        set readings [llength [lindex $entry 1]]
-        set lag [expr {pow($ratio, $readings) * $step}]
-        if {$lag >= $lagLimit} {
-            Refuse calibration [format "level %g V is held too short, %d readings at r %.3f leave %.2f mV of its %.3f V step" \
-                $v $readings $ratio [expr {1000.0 * $lag}] $step]
-        }
-        lappend lags $lag
-    }
-    return $lags
+    return $cubic
 }
 
 proc kaosa::CheckMonotonic {voltages settled} {
@@ -581,7 +812,7 @@ proc kaosa::ratio {cal v} {
     }
 }
 
-# Calibration record, one line per level
+# Calibration record, one line per level, then the fit
 proc kaosa::record {cal} {
     set lines {}
     foreach entry [dict get $cal levels] lag [dict get $cal lag_mv] {
@@ -589,6 +820,10 @@ proc kaosa::record {cal} {
         lappend lines [format "level %.4f V settled %.6e r %.5f lag %.3f mV" \
             $v $current $ratio [lindex $lag 1]]
     }
-    lappend lines [format "fit residual %.3f mV rms" [dict get $cal residual_mv]]
+    set terms [lmap a [dict get $cal ratio_coef] e [dict get $cal ratio_error] {
+        format "%.5f +- %.5f" $a $e
+    }]
+    lappend lines [format "fit residual %.3f mV rms, readings %.3f mV rms, r(V) coefficients %s" \
+        [dict get $cal residual_mv] [dict get $cal reading_mv] [join $terms ", "]]
     join $lines \n
 }

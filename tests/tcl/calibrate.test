@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 test calibrate-1.1 {typical sweep gives the dictionary keys} -body {
     set cal [typicalCalibration]
     lsort [dict keys $cal]
-} -result {coef drop imax imin lag_mv levels ratios residual_mv vmax vmin}
+} -result {coef drop imax imin lag_mv levels ratio_coef ratio_error ratios reading_mv residual_mv vmax vmin}
 
 test calibrate-1.2 {span and current span of the typical sweep} -body {
     set cal [typicalCalibration]
@@ -88,12 +88,12 @@ test calibrate-1.10 {ratio interpolates against level and holds beyond the ends}
         [format %.4f [kaosa::ratio $cal 1.25]] [kaosa::ratio $cal 2.1]
 } -result {0.56 0.5700 0.5750 0.58}
 
-test calibrate-1.11 {a level with too small a step borrows r from its nearest neighbour} -body {
+test calibrate-1.11 {a level with too small a step takes r from the fitted r(V)} -body {
     set levels {0.0 0.3 0.6 0.9 1.2 1.2005 1.5 1.8 2.1}
     set cal [kaosa::calibrate [probe_model::sweep $levels 12] -from 0.0]
-    set table [dict get $cal levels]
-    expr {[lindex $table 5 2] == [lindex $table 4 2]}
-} -result 1
+    lassign [lindex [dict get $cal levels] 5] v current r
+    expr {abs($r - [probe_model::ratio 1.2005])}
+} -match below -result 0.0003
 
 test calibrate-1.12 {record prints one line per level and the residual} -body {
     llength [split [kaosa::record [typicalCalibration]] \n]
@@ -115,17 +115,22 @@ test calibrate-2.3 {a span that starts at 10 mV is refused} -body {
     kaosa::calibrate [probe_model::sweep $levels 12 0.01] -from 0.01
 } -returnCodes error -match glob -result {calibration refused: span 0.01 to 2.1 V*}
 
-test calibrate-2.4 {a five-cycle hold at r 0.57 is refused} -setup {
+test calibrate-2.4 {a four-cycle hold at r 0.57, two readings after the drop, is refused} -setup {
     set probe_model::ratioFixed 0.57
 } -body {
-    kaosa::calibrate [typicalSweep 5] -from 0.0
+    kaosa::calibrate [typicalSweep 4] -from 0.0
 } -cleanup {
     set probe_model::ratioFixed ""
-} -returnCodes error -match glob -result {calibration refused: level * V is held too short*}
+} -returnCodes error -match glob -result {calibration refused: level 0.0 V is held too short, 4 readings leave 2 after the first 2, and r(V) needs 3 a level}
 
-test calibrate-2.5 {a ten-cycle hold on 0.3 V steps is refused at these ratios} -body {
-    kaosa::calibrate [typicalSweep 10] -from 0.0
-} -returnCodes error -match glob -result {calibration refused: level * V is held too short*}
+test calibrate-2.5 {a seven-cycle hold with 3e-4 readout noise leaves over 1 mV and is refused} -setup {
+    set probe_model::noise 3e-4
+    probe_model::seed 1
+} -body {
+    kaosa::calibrate [typicalSweep 7] -from 0.0
+} -cleanup {
+    set probe_model::noise 0.0
+} -returnCodes error -match glob -result {calibration refused: level * V is held too short, 5 readings after the first 2 leave * mV of settling*}
 
 test calibrate-2.6 {a transfer that folds back is refused} -setup {
     set saved $probe_model::coef
@@ -193,6 +198,90 @@ test calibrate-2.14 {flat readings give no r and are refused} -body {
 test calibrate-2.15 {an unknown option is refused} -body {
     kaosa::calibrate [typicalSweep] -start 0.0
 } -returnCodes error -match glob -result {calibration refused: unknown option '-start'*}
+
+# SHORT HOLDS
+
+test calibrate-3.1 {a bent r(V) is recovered within 0.003 from seven-cycle holds} -setup {
+    set saved [list $probe_model::ratioBase $probe_model::ratioSlope $probe_model::ratioBend]
+    lassign {0.55 0.03 -0.01} probe_model::ratioBase probe_model::ratioSlope probe_model::ratioBend
+} -body {
+    set cal [kaosa::calibrate [typicalSweep 7] -from 0.0]
+    set worst 0.0
+    for {set k 0} {$k <= 21} {incr k} {
+        set v [expr {$k * 0.1}]
+        set worst [expr {max($worst, abs([kaosa::ratio $cal $v] - [probe_model::ratio $v]))}]
+    }
+    list [llength [dict get $cal ratio_coef]] [expr {$worst < 0.003}]
+} -cleanup {
+    lassign $saved probe_model::ratioBase probe_model::ratioSlope probe_model::ratioBend
+} -result {3 1}
+
+test calibrate-3.2 {up and down sweeps from seven-cycle holds agree within 1 mV (R2)} -body {
+    set levels [probe_model::levels]
+    set up [kaosa::calibrate [probe_model::sweep $levels 7 0.0]]
+    set down [kaosa::calibrate [probe_model::sweep [lreverse $levels] 7 1.8]]
+    set worst 0.0
+    for {set k 10} {$k <= 200} {incr k} {
+        set v [expr {$k * 0.01}]
+        set current [kaosa::Cubic [dict get $up coef] $v]
+        set worst [expr {max($worst, abs([kaosa::level $down $current] - $v))}]
+    }
+    set worst
+} -match below -result 0.001
+
+test calibrate-3.3 {3e-4 readout noise leaves a ramp rebuilt from nine-cycle holds within 3 mV rms} -setup {
+    set probe_model::noise 3e-4
+    probe_model::seed 1
+} -body {
+    set cal [kaosa::calibrate [typicalSweep 9] -from 0.0]
+    kaosa::rms_error [rebuild $cal {probe_model::ramp 10e-9 0.1 2.0} 10.1e-9]
+} -cleanup {
+    set probe_model::noise 0.0
+} -match below -result 0.003
+
+test calibrate-3.4 {the bound on settling grows with readout noise and stays under 1 mV} -body {
+    set clean [kaosa::calibrate [typicalSweep 9] -from 0.0]
+    set probe_model::noise 3e-4
+    probe_model::seed 1
+    set noisy [kaosa::calibrate [typicalSweep 9] -from 0.0]
+    set worst [lmap cal [list $clean $noisy] {
+        tcl::mathfunc::max {*}[lmap entry [dict get $cal lag_mv] {lindex $entry 1}]
+    }]
+    list [expr {[lindex $worst 0] < 1e-6}] [expr {[lindex $worst 1] > 0.05 && [lindex $worst 1] < 1.0}] \
+        [expr {[lindex [dict get $noisy ratio_error] 0] > 1e-3}]
+} -cleanup {
+    set probe_model::noise 0.0
+} -result {1 1 1}
+
+test calibrate-3.5 {two readings after a drop of four are refused} -body {
+    kaosa::calibrate [typicalSweep 6] -from 0.0 -drop 4
+} -returnCodes error -match glob -result {calibration refused: level 0.0 V is held too short, 6 readings leave 2 after the first 4*}
+
+test calibrate-3.6 {readings that grow away from their level are refused} -setup {
+    set probe_model::ratioFixed 1.05
+} -body {
+    kaosa::calibrate [typicalSweep 7] -from 0.0
+} -cleanup {
+    set probe_model::ratioFixed ""
+} -returnCodes error -match glob -result {calibration refused: the readings settle with a pooled ratio of *, outside 0 to 1}
+
+test calibrate-3.7 {settling at a constant r and its sensitivities} -body {
+    lmap row [kaosa::Settle 1.0 0.1 {0.5} 3] {
+        lmap value $row {format %.6f $value}
+    }
+} -result {{0.100000 1.000000 0.000000} {0.050000 0.500000 0.100000} {0.025000 0.250000 0.100000}}
+
+test calibrate-3.8 {a level-dependent r is taken at the mean of the old and new level} -body {
+    set path [kaosa::Settle 1.0 0.1 {0.5 0.1} 2]
+    set e [lindex $path 1 0]
+    expr {abs($e - 0.1 * (0.5 + 0.1 * (1.0 + 0.5 * ($e + 0.1)))) / $e}
+} -match below -result 1e-15
+
+test calibrate-3.9 {extrapolation shift of a settled value for a unit change of r} -body {
+    list [format %.6f [kaosa::ExtrapolationShift {1.0 0.5 0.25} {0.0 0.1 0.1}]] \
+        [format %.6f [kaosa::ExtrapolationShift {1.0 0.6} {0.0 0.1}]] \
+        [kaosa::ExtrapolationShift {1.0 1.0} {0.0 0.1}]
+} -result {-0.150000 -0.250000 Inf}
 
 # SWEEP FILES
 

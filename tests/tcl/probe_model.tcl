@@ -8,17 +8,41 @@ namespace eval probe_model {
     variable pedestalSlope 0.01                   ;# V per V
     variable ratioBase 0.56
     variable ratioSlope 0.01                      ;# per V of input-referred level
+    variable ratioBend 0.0                        ;# per V squared
     variable ratioFixed ""                        ;# a number holds r constant
+    variable noise 0.0                            ;# readout noise, rms over the current
+}
+
+# Seeds Tcl's generator, so a noisy run repeats exactly
+proc probe_model::seed {value} {
+    expr {srand($value)}
+    return
+}
+
+# Box-Muller, with 1 - rand() kept away from 0
+proc probe_model::gaussian {} {
+    set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+    expr {$radius * cos(6.283185307179586 * rand())}
+}
+
+proc probe_model::read {held} {
+    variable noise
+    set current [current $held]
+    if {$noise == 0.0} {
+        return $current
+    }
+    expr {$current * (1.0 + $noise * [gaussian])}
 }
 
 proc probe_model::ratio {level} {
     variable ratioBase
     variable ratioSlope
+    variable ratioBend
     variable ratioFixed
     if {$ratioFixed ne ""} {
         return $ratioFixed
     }
-    expr {$ratioBase + $ratioSlope * $level}
+    expr {$ratioBase + $level * ($ratioSlope + $ratioBend * $level)}
 }
 
 # Output current for a hold node at input-referred level u
@@ -93,7 +117,7 @@ proc probe_model::sample {signal t0 ts count {start 0.0}} {
     for {set k 0} {$k < $count} {incr k} {
         set input [{*}$signal [expr {$t0 + $k * $ts}]]
         set held [share $input $held]
-        lappend readings [current $held]
+        lappend readings [read $held]
     }
     return $readings
 }
@@ -106,7 +130,7 @@ proc probe_model::sweep {levels hold {start 0.0}} {
         set readings {}
         for {set k 0} {$k < $hold} {incr k} {
             set held [share $level $held]
-            lappend readings [current $held]
+            lappend readings [read $held]
         }
         lappend result [list $level $readings]
     }
