@@ -211,6 +211,7 @@ test calibrate-3.1 {a bent r(V) is recovered within 0.003 from seven-cycle holds
         set v [expr {$k * 0.1}]
         set worst [expr {max($worst, abs([kaosa::ratio $cal $v] - [probe_model::ratio $v]))}]
     }
+    figure bent_ratio_worst_error $worst
     list [llength [dict get $cal ratio_coef]] [expr {$worst < 0.003}]
 } -cleanup {
     lassign $saved probe_model::ratioBase probe_model::ratioSlope probe_model::ratioBend
@@ -226,7 +227,7 @@ test calibrate-3.2 {up and down sweeps from seven-cycle holds agree within 1 mV 
         set current [kaosa::Cubic [dict get $up coef] $v]
         set worst [expr {max($worst, abs([kaosa::level $down $current] - $v))}]
     }
-    set worst
+    figure short_up_down_worst $worst mV
 } -match below -result 0.001
 
 test calibrate-3.3 {3e-4 readout noise leaves a ramp rebuilt from nine-cycle holds within 3 mV rms} -setup {
@@ -234,7 +235,7 @@ test calibrate-3.3 {3e-4 readout noise leaves a ramp rebuilt from nine-cycle hol
     probe_model::seed 1
 } -body {
     set cal [kaosa::calibrate [typicalSweep 9] -from 0.0]
-    kaosa::rms_error [rebuild $cal {probe_model::ramp 10e-9 0.1 2.0} 10.1e-9]
+    figure noisy_ramp_rms [kaosa::rms_error [rebuild $cal {probe_model::ramp 10e-9 0.1 2.0} 10.1e-9]] mV
 } -cleanup {
     set probe_model::noise 0.0
 } -match below -result 0.003
@@ -247,6 +248,8 @@ test calibrate-3.4 {the bound on settling grows with readout noise and stays und
     set worst [lmap cal [list $clean $noisy] {
         tcl::mathfunc::max {*}[lmap entry [dict get $cal lag_mv] {lindex $entry 1}]
     }]
+    figure noisy_lag_worst [expr {0.001 * [lindex $worst 1]}] mV
+    figure noisy_ratio_error_at_0V [lindex [dict get $noisy ratio_error] 0]
     list [expr {[lindex $worst 0] < 1e-6}] [expr {[lindex $worst 1] > 0.05 && [lindex $worst 1] < 1.0}] \
         [expr {[lindex [dict get $noisy ratio_error] 0] > 1e-3}]
 } -cleanup {

@@ -26,6 +26,16 @@ customMatch above matchAbove
 
 # HELPERS
 
+# Prints a figure for the test log and returns it unchanged
+proc figure {name value {unit ""}} {
+    if {$unit eq "mV"} {
+        puts [format "figure %s = %.3g mV" $name [expr {1000.0 * $value}]]
+    } else {
+        puts [format "figure %s = %.3g" $name $value]
+    }
+    return $value
+}
+
 proc typicalSweep {{hold 12}} {
     probe_model::sweep [probe_model::levels] $hold
 }

@@ -6,7 +6,7 @@ set ramp {probe_model::ramp 10e-9 0.1 2.0}
 
 test reconstruct-1.1 {a ramp rebuilds from 100 samples within 1 mV rms} -body {
     set pairs [rebuild [typicalCalibration] $ramp 10.1e-9]
-    set rms [kaosa::rms_error $pairs -count used]
+    set rms [figure ramp_rms_10.1ns [kaosa::rms_error $pairs -count used] mV]
     list $used [expr {$rms < 0.001}]
 } -result {100 1}
 
@@ -36,7 +36,8 @@ test reconstruct-1.3 {the swapped clock (9.9 ns) rebuilds the same ramp in the r
     foreach a $forward b $swapped {
         set worst [expr {max($worst, abs([lindex $a 1] - [lindex $b 1]))}]
     }
-    list [expr {[kaosa::rms_error $swapped] < 0.001}] [expr {$worst < 0.001}]
+    set rms [figure ramp_rms_9.9ns [kaosa::rms_error $swapped] mV]
+    list [expr {$rms < 0.001}] [expr {$worst < 0.001}]
 } -result {1 1}
 
 test reconstruct-1.4 {the swapped clock reverses the arrival order} -body {
@@ -124,13 +125,13 @@ test reconstruct-2.8 {a node held at 0 V rebuilds after a down sweep} -body {
 set steep {probe_model::edge 10e-9 0.1 1.9 5.05e-9 0.3e-9}
 
 test reconstruct-3.1 {a steep edge rebuilds within 1 mV with r interpolated} -body {
-    expr {abs([worstError [rebuild [typicalCalibration] $steep 10.1e-9]])}
+    figure steep_edge_worst [expr {abs([worstError [rebuild [typicalCalibration] $steep 10.1e-9]])}] mV
 } -match below -result 0.001
 
 test reconstruct-3.2 {the same edge with one mid-range r is off by more than 3 mV} -body {
     set cal [typicalCalibration]
     dict set cal ratios [list [list 1.05 [kaosa::ratio $cal 1.05]]]
-    expr {abs([worstError [rebuild $cal $steep 10.1e-9]])}
+    figure steep_edge_worst_one_ratio [expr {abs([worstError [rebuild $cal $steep 10.1e-9]])}] mV
 } -match above -result 0.003
 
 # ALIGNMENT
