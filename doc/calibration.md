@@ -44,7 +44,7 @@ The hold rule is exact as follows. Each level needs three readings after the dro
 
 The bound grows with the settling left at the last reading and with the noise of the readings. With noise-free readings it is zero to rounding, so any hold with three readings after the drop passes. With readout noise of 3e-4 of the current on 0.3 V steps, five readings after the drop are refused and seven mostly pass (see Tests). `-from` is still accepted and checked, but it is no longer needed, because the first deviation of every level is fitted.
 
-We checked the rule on circuit readings from one dc bench run at typical (`signoff sim signoff/kaosa.toml dc --corner typical`, schematic, 14-cycle holds and 24 on the clock probe). With every reading all four probes calibrate, with a worst settling bound of 0.51 mV and readings within 0.09 to 0.56 mV rms of the fit, and the run's dc_error_mv is 40.458 (probe 3 at 0.5 V). Short holds were emulated by keeping the first seven readings of each level. Probe 0 then passes with a worst bound of 0.60 mV, and its six test errors move by 0.29 mV at most. Probes 1 to 3 are refused at 2.1 V, with bounds of 4.5 to 5.8 mV, because the dc bench steps them into 2.1 V from the previous probe's last test level rather than from VDD. They also exceed 1 mV at 0 V (1.4 to 2.4 mV).
+We checked the rule on circuit readings from one dc bench run at typical (`signoff sim signoff/kaosa.toml dc --corner typical`, schematic, 14-cycle holds and 24 on the clock probe). With every reading all four probes calibrate, with a worst settling bound of 0.51 mV and readings within 0.13 to 0.56 mV rms of the fit, and the run's dc_error_mv is 40.458 (probe 3 at 0.5 V). Short holds were emulated by keeping the first seven readings of each level. Probe 0 then passes with a worst bound of 0.60 mV, and its six test errors move by 0.29 mV at most. Probes 1 to 3 are refused at 2.1 V, with bounds of 4.5 to 5.8 mV, because the dc bench steps them into 2.1 V from the previous probe's last test level rather than from VDD. They also exceed 1 mV at 0 V (1.4 to 2.4 mV).
 
 ## Reconstruction
 
