@@ -9,14 +9,19 @@
 
 XPHASE CLKS RUN0 RUN1 RUN2 RUN3 SEL0 SEL1 SEL2 SEL3 CALM0 CALM1 CALM2 CALM3
 + PHI1T0 PHI1T1 PHI1T2 PHI1T3 PHI1C0 PHI1C1 PHI1C2 PHI1C3
-+ PHI2P0 PHI2P1 PHI2P2 PHI2P3 SELB0 SELB1 SELB2 SELB3 VDD VDDH VSS kaosa_phase
++ PHI2P0 PHI2P1 PHI2P2 PHI2P3 RUNB0 RUNB1 RUNB2 RUNB3 TOSUM0 TOSUM1 TOSUM2 TOSUM3
++ TODUMP0 TODUMP1 TODUMP2 TODUMP3 SAMPLE VDD VDDH VSS kaosa_phase
 
 * PROBES
 * bitline, reference bitline, sense enable, ROM clock
-XP0 PROBE0 VCAL ISUM HOLD0 PHI1T0 PHI1C0 PHI2P0 SELB0 VDDH VSS kaosa_probe
-XP1 PROBE1 VCAL ISUM HOLD1 PHI1T1 PHI1C1 PHI2P1 SELB1 VDDH VSS kaosa_probe
-XP2 PROBE2 VCAL ISUM HOLD2 PHI1T2 PHI1C2 PHI2P2 SELB2 VDDH VSS kaosa_probe
-XP3 PROBE3 VCAL ISUM HOLD3 PHI1T3 PHI1C3 PHI2P3 SELB3 VDDH VSS kaosa_probe
+XP0 PROBE0 VCAL ISUM HOLD0 PHI1T0 PHI1C0 PHI2P0 RUNB0 TOSUM0 TODUMP0
++ VDDH VSS kaosa_probe
+XP1 PROBE1 VCAL ISUM HOLD1 PHI1T1 PHI1C1 PHI2P1 RUNB1 TOSUM1 TODUMP1
++ VDDH VSS kaosa_probe
+XP2 PROBE2 VCAL ISUM HOLD2 PHI1T2 PHI1C2 PHI2P2 RUNB2 TOSUM2 TODUMP2
++ VDDH VSS kaosa_probe
+XP3 PROBE3 VCAL ISUM HOLD3 PHI1T3 PHI1C3 PHI2P3 RUNB3 TOSUM3 TODUMP3
++ VDDH VSS kaosa_probe
 * estimated wire from each probe to its node, under 2 um
 CWP0 PROBE0 VSS 0.15f
 CWP1 PROBE1 VSS 0.15f
@@ -28,6 +33,6 @@ XNM ISUM MIRROR VSS kaosa_nmirror
 XPM MIRROR IOUT VDDH kaosa_pmirror
 * estimated wire of the shared current line
 CWI ISUM VSS 10f
-XBEAT HOLD3 BEAT VDD VSS kaosa_beat
+XBEAT PROBE3 SAMPLE BEAT VDD VSS kaosa_beat
 
 .ends kaosa_core

@@ -1,6 +1,7 @@
 .subckt kaosa_phase CLKS RUN0 RUN1 RUN2 RUN3 SEL0 SEL1 SEL2 SEL3 CALM0 CALM1 CALM2 CALM3
 + PHI1T0 PHI1T1 PHI1T2 PHI1T3 PHI1C0 PHI1C1 PHI1C2 PHI1C3
-+ PHI2P0 PHI2P1 PHI2P2 PHI2P3 SELB0 SELB1 SELB2 SELB3 VDD VDDH VSS
++ PHI2P0 PHI2P1 PHI2P2 PHI2P3 RUNB0 RUNB1 RUNB2 RUNB3 TOSUM0 TOSUM1 TOSUM2 TOSUM3
++ TODUMP0 TODUMP1 TODUMP2 TODUMP3 SAMPLE VDD VDDH VSS
 
 * CLOCK INPUT
 XCLKB CLKS CLKB VDD VSS kaosa_inv18 wn=0.84 wp=1.68
@@ -20,6 +21,10 @@ XD21 D21 D22 VDD VSS kaosa_slow18
 XD22 D22 D23 VDD VSS kaosa_slow18
 XD23 D23 DELAY2 VDD VSS kaosa_slow18
 
+* SAMPLING EDGE AT 1.8 V
+* rises as phase 1 falls, a fixed few hundred ps ahead of M1 opening
+XSMP PHI1L SAMPLE VDD VSS kaosa_inv18 wn=0.42 wp=0.84
+
 * PHASES TO VDDH
 XLS1 PHI1L PHI1U PHI1UB VDD VDDH VSS kaosa_lshift wn=4 wp=0.84
 XLS2 PHI2L PHI2U PHI2UB VDD VDDH VSS kaosa_lshift wn=4 wp=0.84
@@ -35,14 +40,19 @@ CW2 PHI1HB VSS 8f
 CW3 PHI2H VSS 8f
 
 * PER-PROBE GATES
-XG0 RUN0 SEL0 CALM0 PHI1H PHI1HB PHI2H PHI1T0 PHI1C0 PHI2P0 SELB0 VDD VDDH VSS kaosa_gate
-XG1 RUN1 SEL1 CALM1 PHI1H PHI1HB PHI2H PHI1T1 PHI1C1 PHI2P1 SELB1 VDD VDDH VSS kaosa_gate
-XG2 RUN2 SEL2 CALM2 PHI1H PHI1HB PHI2H PHI1T2 PHI1C2 PHI2P2 SELB2 VDD VDDH VSS kaosa_gate
-XG3 RUN3 SEL3 CALM3 PHI1H PHI1HB PHI2H PHI1T3 PHI1C3 PHI2P3 SELB3 VDD VDDH VSS kaosa_gate
+XG0 RUN0 SEL0 CALM0 PHI1H PHI1HB PHI2H PHI1T0 PHI1C0 PHI2P0
++ RUNB0 TOSUM0 TODUMP0 VDD VDDH VSS kaosa_gate
+XG1 RUN1 SEL1 CALM1 PHI1H PHI1HB PHI2H PHI1T1 PHI1C1 PHI2P1
++ RUNB1 TOSUM1 TODUMP1 VDD VDDH VSS kaosa_gate
+XG2 RUN2 SEL2 CALM2 PHI1H PHI1HB PHI2H PHI1T2 PHI1C2 PHI2P2
++ RUNB2 TOSUM2 TODUMP2 VDD VDDH VSS kaosa_gate
+XG3 RUN3 SEL3 CALM3 PHI1H PHI1HB PHI2H PHI1T3 PHI1C3 PHI2P3
++ RUNB3 TOSUM3 TODUMP3 VDD VDDH VSS kaosa_gate
 
 .ends kaosa_phase
 
-.subckt kaosa_gate RUN SEL CALM PHI1H PHI1HB PHI2H PHI1T PHI1C PHI2 SELB VDD VDDH VSS
+.subckt kaosa_gate RUN SEL CALM PHI1H PHI1HB PHI2H PHI1T PHI1C PHI2 RUNB TOSUM TODUMP
++ VDD VDDH VSS
 
 * CONTROL TO VDDH
 * static shifters, slow but settled long before the latches open
@@ -60,6 +70,18 @@ XIR RUNS RUNL VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
 XIS SELS SELB VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
 XIC CALMS CALML VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
 XICB CALML CALMLB VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
+
+* RAIL AND DRAIN STEERING
+XRB RUNL RUNB VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
+XIST SELB SELT VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
+* Make-before-break: each steering gate rises fast and falls slowly, so the drain of M4
+* never floats. A floating drain would charge towards the rail in a few hundred ps and
+* then dump that charge into ISUM.
+XDS SELB TOSUM VDDH VSS kaosa_mbb5
+XDD SELT TODUMP VDDH VSS kaosa_mbb5
+* estimated wire to the steering switches
+CWS TOSUM VSS 0.5f
+CWD TODUMP VSS 0.5f
 
 * GATE DRIVE
 XNT PHI1H RUNL CALMLB TRACKB VDDH VSS kaosa_nand35
@@ -111,6 +133,12 @@ XMP2 OUT OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.6} as
 XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.6} as={wn*0.6} pd={2*wn+1.2} ps={2*wn+1.2}
 XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.6} as={wp*0.6} pd={2*wp+1.2} ps={2*wp+1.2}
 .ends kaosa_inv5
+
+* strong pull-up, long weak pull-down
+.subckt kaosa_mbb5 A Y VDDH VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 pd=2.04 ps=2.04
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+.ends kaosa_mbb5
 
 * passes while EN is high and ENB low
 .subckt kaosa_tg5 A Y EN ENB VDDH VSS
