@@ -1,5 +1,6 @@
 namespace eval kaosa {
     namespace export crossing rise_time rms_error worst count_mismatch
+    namespace export calibration_difference edge_counts
 }
 
 # CROSSINGS
@@ -149,4 +150,73 @@ proc kaosa::count_mismatch {expected got} {
         }
     }
     return $count
+}
+
+# CALIBRATIONS COMPARED
+# Returns {dr di}: the largest magnitude of the difference in r and in settled
+# current between two calibrations of the same levels.
+proc kaosa::calibration_difference {first second} {
+    set tables {}
+    foreach cal [list $first $second] {
+        if {[catch {dict get $cal levels} levels] || [llength $levels] == 0} {
+            Refuse measure "a calibration without levels"
+        }
+        foreach level $levels {
+            if {[catch {llength $level} size] || $size != 3} {
+                Refuse measure "level '$level' is not {v current r}"
+            }
+            foreach value $level {
+                if {![IsNumber $value]} {
+                    Refuse measure "level '$level' holds '$value', not a finite number"
+                }
+            }
+        }
+        lappend tables $levels
+    }
+    lassign $tables a b
+    if {[llength $a] != [llength $b]} {
+        Refuse measure "[llength $a] levels against [llength $b]"
+    }
+    set dr 0.0
+    set di 0.0
+    foreach x $a y $b {
+        lassign $x va ia ra
+        lassign $y vb ib rb
+        if {abs($va - $vb) > 1e-6} {
+            Refuse measure "level $va V against $vb V"
+        }
+        set dr [expr {max($dr, abs($ra - $rb))}]
+        set di [expr {max($di, abs($ia - $ib))}]
+    }
+    list $dr $di
+}
+
+# EDGES PER WINDOW
+# Counts the edge times in each of count windows [start + k step, start + (k + 1) step).
+proc kaosa::edge_counts {edges start step count} {
+    foreach {name value} [list start $start step $step] {
+        if {![IsNumber $value]} {
+            Refuse measure "$name '$value' is not a finite number"
+        }
+    }
+    if {$step <= 0} {
+        Refuse measure "step $step is not positive"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        Refuse measure "count '$count' is not a positive integer"
+    }
+    if {[catch {llength $edges}]} {
+        Refuse measure "edges are not a list"
+    }
+    set counts [lrepeat $count 0]
+    foreach t $edges {
+        if {![IsNumber $t]} {
+            Refuse measure "edge '$t' is not a finite number"
+        }
+        set k [expr {int(floor(($t - $start) / $step))}]
+        if {$k >= 0 && $k < $count} {
+            lset counts $k [expr {[lindex $counts $k] + 1}]
+        }
+    }
+    return $counts
 }

@@ -124,4 +124,77 @@ test mismatch-1.3 {lists of different lengths are refused} -body {
     kaosa::count_mismatch {1 0 1} {1 0}
 } -returnCodes error -match glob -result {measure refused: 3 expected values against 2}
 
+# CALIBRATIONS COMPARED
+
+set calibrationA {levels {{0.0 1.0e-3 0.58} {1.05 1.5e-3 0.60} {2.1 2.0e-3 0.62}}}
+set calibrationB {levels {{0.0 1.002e-3 0.575} {1.05 1.5e-3 0.61} {2.1 1.999e-3 0.62}}}
+
+test difference-1.1 {largest differences in r and current} -body {
+    lassign [kaosa::calibration_difference $calibrationA $calibrationB] dr di
+    list [format %.4f $dr] [format %.2e $di]
+} -result {0.0100 2.00e-06}
+
+test difference-1.2 {the same in the other order} -body {
+    lassign [kaosa::calibration_difference $calibrationB $calibrationA] dr di
+    list [format %.4f $dr] [format %.2e $di]
+} -result {0.0100 2.00e-06}
+
+test difference-1.3 {a negative difference counts by magnitude, first or last} -body {
+    set low {levels {{0.0 1.0e-3 0.58} {2.1 2.0e-3 0.62}}}
+    set first {levels {{0.0 0.995e-3 0.58} {2.1 2.001e-3 0.62}}}
+    set last {levels {{0.0 1.001e-3 0.58} {2.1 1.995e-3 0.62}}}
+    list [format %.2e [lindex [kaosa::calibration_difference $low $first] 1]] \
+        [format %.2e [lindex [kaosa::calibration_difference $low $last] 1]]
+} -result {5.00e-06 5.00e-06}
+
+test difference-1.4 {identical calibrations differ by zero} -body {
+    kaosa::calibration_difference $calibrationA $calibrationA
+} -result {0.0 0.0}
+
+test difference-1.5 {different levels are refused} -body {
+    kaosa::calibration_difference $calibrationA {levels {{0.0 1e-3 0.58} {1.2 1.5e-3 0.6} {2.1 2e-3 0.62}}}
+} -returnCodes error -match glob -result {measure refused: level 1.05 V against 1.2 V}
+
+test difference-1.6 {a different number of levels is refused} -body {
+    kaosa::calibration_difference $calibrationA {levels {{0.0 1e-3 0.58}}}
+} -returnCodes error -match glob -result {measure refused: 3 levels against 1}
+
+test difference-1.7 {a calibration without levels is refused} -body {
+    kaosa::calibration_difference $calibrationA {coef {1 2 3 4}}
+} -returnCodes error -match glob -result {measure refused: a calibration without levels}
+
+test difference-1.8 {a garbled level is refused} -body {
+    kaosa::calibration_difference $calibrationA {levels {{0.0 1e-3 nan} {1.05 1.5e-3 0.6} {2.1 2e-3 0.62}}}
+} -returnCodes error -match glob -result {measure refused: level * holds 'nan'*}
+
+# EDGES PER WINDOW
+
+test edges-1.1 {edges counted in each window} -body {
+    kaosa::edge_counts {1 2 15 25 26 27} 0 10 3
+} -result {2 1 3}
+
+test edges-1.2 {an edge on a boundary belongs to the later window, outside edges are left out} -body {
+    kaosa::edge_counts {-1 10 20 30} 0 10 3
+} -result {0 1 1}
+
+test edges-1.3 {edges in any order, with an offset start} -body {
+    kaosa::edge_counts {27e-9 16e-9 8e-9} 5e-9 10e-9 3
+} -result {1 1 1}
+
+test edges-1.4 {no edges give zero in every window} -body {
+    kaosa::edge_counts {} 0 10 2
+} -result {0 0}
+
+test edges-1.5 {a garbled edge is refused} -body {
+    kaosa::edge_counts {1 x} 0 10 2
+} -returnCodes error -match glob -result {measure refused: edge 'x'*}
+
+test edges-1.6 {a step that is not positive is refused} -body {
+    kaosa::edge_counts {1 2} 0 -10 2
+} -returnCodes error -match glob -result {measure refused: step -10 is not positive}
+
+test edges-1.7 {a count that is not a positive integer is refused} -body {
+    kaosa::edge_counts {1 2} 0 10 0
+} -returnCodes error -match glob -result {measure refused: count '0'*}
+
 cleanupTests
