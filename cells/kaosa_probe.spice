@@ -28,7 +28,7 @@ XM5 RAIL RUNB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.0 as=2.4 pd=
 * A running probe that is not selected sends its current to its own replica of the
 * select mirror's diode, which holds the drain at the level ISUM would give it, so
 * selection moves neither the drain nor HOLD2 and no charge reaches ISUM.
-* W 4 drops under 60 mV at 180 uA with the gate at VDDH
+* W 4 drops about 40 mV at full scale at slow_cold, with the gate at VDDH
 XMS DRAIN TOSUM ISUM VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=2.4 pd=4.6 ps=9.2
 XMD DRAIN TODUMP DUMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=2.4 pd=4.6 ps=9.2
 * same device as the select mirror's diode

@@ -12,13 +12,37 @@ The core (cells/kaosa_core.spice) contains four probes, the phase generator with
 | M3 calibration switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | VCAL to HOLD1 |
 | M2 transfer switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | HOLD1 to HOLD2 |
 | C1, C2 | cap_mim_m3_1 | 1 x 1 um | HOLD1, HOLD2 |
-| M4 V-to-I | pfet_g5v0d10v5 | W 2 L 0.5, body at VDDH | gate HOLD2, drain ISUM |
+| M4 V-to-I | pfet_g5v0d10v5 | W 2 L 0.5, body at VDDH | gate HOLD2, drain to the steering switches |
 | RDEG | res_high_po_0p35 | L 20 um, about 21 kohm | rail to M4 source |
-| M5 disable | pfet_g5v0d10v5 | W 4 L 0.5 | VDDH to rail |
+| M5 disable | pfet_g5v0d10v5 | W 4 L 0.5, gate off RUN | VDDH to rail |
+| MS steering to ISUM | nfet_g5v0d10v5 | W 4 L 0.5, gate high while selected | M4 drain to ISUM |
+| MD steering to dump | nfet_g5v0d10v5 | W 4 L 0.5, gate high while not selected | M4 drain to DUMP |
+| MR dump diode | nfet_g5v0d10v5 | W 20 L 0.5, as the select mirror's diode | DUMP to VSS |
 
-M4 was first drawn at W 4 as planned. Its gate gave r = 0.63, and at that r a hold of twelve cycles leaves r^12 of a 0.3 V step above 1 mV, which the calibration refuses. At W 2 we measured r between 0.57 and 0.62 over the span (dc bench, typical, schematic). The saturation margin Vg + |Vt| - Vd does not depend on W, and the sat bench still gives 469 mV at slow_cold and 474 mV at fast_hot.
+M4 was first drawn at W 4 as planned. Its gate gave r = 0.63, and at that r a hold of twelve cycles leaves r^12 of a 0.3 V step above 1 mV, which the calibration refuses. At W 2 we measured r between 0.57 and 0.62 over the span (dc bench, typical, schematic). The saturation margin Vg + |Vt| - Vd does not depend on W. The sat bench gave 469 mV at slow_cold and 474 mV at fast_hot before the drain steering was added (see below).
 
 The pedestal of M1 and M3 takes HOLD1 0.31 to 0.44 V below the input. It is removed by the calibration through the replica M3, but at 0 V input HOLD1 goes negative, the open switch conducts weakly from its 0 V side and the transfer bends. This is what limits the cubic fit (see Design failures).
+
+### Drain steering
+
+M5 follows RUN, so a probe that runs keeps its converter biased whether or not it is selected. Its M4 drain goes through MS to ISUM while the probe is selected and through MD to its own dump diode MR otherwise. MR is a copy of the select mirror's diode and carries the same current, so the drain sits at the level ISUM would give it and moves by about the difference between the two switch drops on selection. A running probe that is not selected therefore has no path to ISUM except the off capacitance of MS. The probe whose M5 is off also steers to its dump node, where its floating source can empty without reaching ISUM.
+
+The steering gates are made in kaosa_gate from the latched SEL, so they change only while phase 1 is low, as RUN and CALM do. They are make-before-break. Each gate is driven by an inverter with a W 2 PMOS and a W 0.42 L 2 NMOS, so the switch that turns on does so in a fraction of the time the other takes to turn off. With break-before-make the drain would float, charge towards the rail in a few hundred picoseconds at 30 to 180 uA and then dump that charge into ISUM. During the overlap ISUM and the dump node are tied through two switches, but both sit at nearly the same level.
+
+| Figure (schematic) | Bench, corner | Value | Before steering |
+|---|---|---|---|
+| saturation margin, M4 | sat, slow_cold | 486 mV | 469 mV |
+| saturation margin, M4 | sat, fast_hot | 410 mV | 474 mV |
+| drop across MS, 0 V level | scratch run of sat, slow_cold | 42 mV | |
+| rail power, one probe at 0.1 V | power, typical | 5.24 mW | 5.32 mW |
+| HOLD2 step on selection, first read | isolate, fast_hot | -2.4 mV and +1.9 mV | |
+| HOLD2 step on selection, first two reads | scratch run of isolate, typical | +0.1 mV, then -0.6 and -2.1 mV | +336 mV (first isolate deck, earlier circuit, reltol 1e-3) |
+| largest difference in r, clock probe running against idle | isolate, fast_hot | 0.048 | |
+| largest difference in settled current | isolate, fast_hot | 74.9 uV of IOUT | |
+
+The steering removes the selection kick. The isolate bench calibrates probe 0 twice in one deck, once with the clock probe tracking a 10 ns clock and once with it idle, with the clock on its node in both runs. Its targets (r within 0.005, settled currents within 2 uV) are not met yet, and the bench at typical refuses the calibration of the first run (the 2.1 V level settles at r = 0.709). The levels that settle cleanly differ by 4 to 11 uV between the two runs at typical. Every large difference falls on a level whose last readings are disturbed in both runs, in the cycles where probe 0 samples within a few hundred picoseconds of an edge of the ROM clock (the 1.8 V level near the rising edge and the 0.9 V level near the falling edge). That disturbance is the simulator's. It stays when the clock source is disconnected from the core and drives only its own bench capacitor, and it goes when the source is held at 0 V, where probe 0 settles geometrically at every level with r between 0.577 and 0.583 (scratch runs of the isolate deck, typical, reltol 1e-4, 20 ps steps). The isolate figures therefore wait for the integration settings that the convergence check (review finding L3) selects.
+
+The second running probe adds its own current to the rail while TEN is set. We estimate 0.4 to 0.6 mW at typical from its current of 73 to 123 uA (IOUT of 22 to 37 mV over the output mirror's gain of 6). The power bench runs one probe only, so it does not show this.
 
 ### Phases and gates
 
@@ -30,7 +54,15 @@ Each probe has static level shifters for RUN, SEL and CALM, dynamic latches that
 
 The select mirror is a pair of nfet_g5v0d10v5 at W 20 L 0.5 (W/L 40), which holds ISUM between 0.88 and 0.97 V over the span. The output mirror is a PMOS cascode with a gain of 6. IOUT spans about 22 to 37 mV into 50 ohm at typical.
 
-The beat comparator senses HOLD2 of the clock probe. Its input inverter is cascoded to keep the Miller multiplication of its overlaps off C2.
+BEAT comes from a kit flip-flop (sky130_fd_sc_hd__dfxtp_1) whose D input is the ROM clock node itself and whose clock is SAMPLE, an inverter on the 1.8 V phase 1 in kaosa_phase that rises as phase 1 falls. BEAT is therefore the ROM clock's level at each sampling instant and rises once a beat period, and nothing loads the clock probe's C2. SAMPLE rises 489 ps before PHI1T of the clock probe falls (beat bench, fast_hot), so BEAT leads the clock probe's samples by about five sampling cycles. Only one sample a beat period can fall inside the flip-flop's aperture, since each sample moves 100 ps, so BEAT cannot rise twice in one period.
+
+| Figure (schematic) | Bench, corner | Value |
+|---|---|---|
+| beat periods without exactly one rising BEAT | beat, fast_hot | 0 of 2 |
+| added capacitance, ROM clock | load, slow_cold | 7.90 fF (5.31 fF with the comparator) |
+| added capacitance, bitline and SE | load, slow_cold | 4.17% and 4.98 fF |
+
+Against the SE probe, which is the same probe without the flip-flop, the D input adds 0.7 to 3.1 fF to the clock node over the ramp, the most near its switching threshold (load bench, slow_cold). With the comparator gone the clock probe's r is 0.577 to 0.584 on the levels that settle cleanly, the same as probe 0's, against 0.62 to 0.68 with the comparator (scratch run of the isolate deck with probe 3 calibrated, typical, reltol 1e-4). Its calibration there is refused at 2.1 V and 1.8 V by the clock-edge disturbance described under the drain steering.
 
 ## Bitline capacitance and the probe's load
 
@@ -47,12 +79,16 @@ The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spa
 ## Design failures
 
 - The first load bench drove each node through 100 ohm alone. Trapezoidal integration rang on the source currents by several microamps, and the window averages gave 5.8 fF at typical and 4.6 fF at slow_cold. Each probed node now has a twin without a probe on the same real load, and the figure is the difference of their currents.
-- Selecting a probe moves the source of its M4 by volts and kicks HOLD2 by about 0.6 V through the gate-source capacitance. The first gm bench read a probe three cycles after selecting it and gave a ratio of 29%. Each calibration now starts with ten cycles at VCAL = VDD, and the gm bench waits 18 cycles.
+- Selecting a probe moves the source of its M4 by volts and kicks HOLD2 by about 0.6 V through the gate-source capacitance. The first gm bench read a probe three cycles after selecting it and gave a ratio of 29%. Each calibration now starts with ten cycles at VCAL = VDD, and the gm bench waits 18 cycles. The drain steering now keeps M5 on in every running probe, and the isolate bench reads a step of 2.4 mV or less on selection, but the schedules keep the ten preset cycles until the dc and whole runs are repeated.
 - M4 at W 4 gave r = 0.63, and the calibration refused 12-cycle holds (2 mV left of a 0.3 V step). M4 is now W 2 (r 0.57 to 0.62), and each level is held 14 cycles.
-- The plain beat inverter on the clock probe's HOLD2 raised its r to 0.66, and to 0.69 near the inverter's threshold, through the Miller effect on its overlaps. The input stage is now cascoded and minimum size. In the whole circuit the clock probe still reached r = 0.74 near 1.2 V, and 16-cycle holds were refused, so the clock probe's levels are held 24 cycles. The comparator's load also leaves the clock probe's cubic at 11 mV rms (dc bench, typical). Moving the comparator off C2 is open.
+- The plain beat inverter on the clock probe's HOLD2 raised its r to 0.66, and to 0.69 near the inverter's threshold, through the Miller effect on its overlaps. The input stage is now cascoded and minimum size. In the whole circuit the clock probe still reached r = 0.74 near 1.2 V, and 16-cycle holds were refused, so the clock probe's levels are held 24 cycles. The comparator's load also leaves the clock probe's cubic at 11 mV rms (dc bench, typical). The comparator is now replaced by a flip-flop on the ROM clock node, and the clock probe's holds stay at 24 cycles until the dc and whole runs are repeated.
 - The dc bench first selected the next probe in the cycle whose sample was still to be read, so the last test level of each probe read the next probe. Each probe's run now ends one cycle later.
 - A dummy switch driven from VDDH, which turns on after M1 or M3 opens, made the pedestal positive (+0.29 to +0.60 V) but more level dependent, and the cubic residual grew from 6.6 mV to 13.6 mV rms (scratch run, schematic, typical). It was taken out. This is the first recorded attempt on the dc_error row.
 - In the whole run the upper cells must not include the listed leaf blocks, which the simulation set-up supplies. The first rom_column.spice did, and ngspice warned of each subcircuit defined twice.
+
+- The first isolate deck ran at the default reltol of 1e-3. Probe 0's held level wandered by up to 26 mV from one cycle to the next with VCAL settled, and the calibration was refused at 0.6 V (ratio 1.005). The deck now sets reltol 1e-4 and a 20 ps step limit, and both runs take 6.4 minutes at typical (1.5 CPU seconds a cycle).
+- That deck also selected probe 0 in cycle 11, when its hold node was still settling from the operating point by 3.6 mV a cycle, so the step on selection could not be read. Selection is now in cycle 17.
+- At reltol 1e-4 the readings of probe 0 are still disturbed by 20 to 50 uV of IOUT where its sampling instant meets an edge of the bench's ROM clock, even with that clock disconnected from the core. The isolate targets (r within 0.005, 2 uV) are unmet at typical and fast_hot for this reason. A run at reltol 1e-4 with method=gear and 100 ps steps showed the same disturbance.
 
 The ROM column's own failures are in doc/rom_column.md, and those of the control register in doc/kaosa_ctrl.md.
 - In the whole circuit (make check, schematic) the calibrations measured r of 0.67 to 0.75 at some levels, against 0.57 to 0.62 for the core alone in the dc bench, so 14-cycle holds were refused on probe 1 at typical, on probes 1 and 2 at slow_cold and on probes 0 and 1 at fast_hot. At fast_hot the 2.1 V level of probe 2 and the 0 V level in the dc bench did not settle at all (ratio just above 1). The SE and clock probes, whose nodes sit at 0 V for half the period, gave currents up to 50 uV of IOUT past the end of the calibrated span, beyond its 5 mV margin, and were refused. With no rebuilt clock no waveform is judged, so bitline_error and se_rise_excess are not measured yet. We have not yet separated how much of the scatter in r is numerical (reltol 1e-3 on IOUT) and how much is coupling from the ROM's activity into the hold nodes. In mismatch sample 3 at typical only the SE probe was refused, and the chain worked end to end: the bitline was rebuilt to 7.15 mV rms and the reference bitline to 7.43 mV rms over 100 samples each, and the rebuilt clock's fall came 16 ps early (whole bench, schematic). This is the first recorded attempt on the function rows.
