@@ -8,15 +8,15 @@
 + CALM0 CALM1 CALM2 CALM3 VCAL IOUT BEAT VDD VDDH VSS
 
 XPHASE CLKS RUN0 RUN1 RUN2 RUN3 SEL0 SEL1 SEL2 SEL3 CALM0 CALM1 CALM2 CALM3
-+ PHI1T0 PHI1T1 PHI1T2 PHI1T3 PHI1C0 PHI1C1 PHI1C2 PHI1C3
++ PHI1T0 PHI1T1 PHI1T2 PHI1T3 PHI1C0 PHI1C1 PHI1C2 PHI1C3 LIFT0 LIFT1 LIFT2 LIFT3
 + PHI2P0 PHI2P1 PHI2P2 PHI2P3 SELB0 SELB1 SELB2 SELB3 VDD VDDH VSS kaosa_phase
 
 * PROBES
 * bitline, reference bitline, sense enable, ROM clock
-XP0 PROBE0 VCAL ISUM HOLD0 PHI1T0 PHI1C0 PHI2P0 SELB0 VDDH VSS kaosa_probe
-XP1 PROBE1 VCAL ISUM HOLD1 PHI1T1 PHI1C1 PHI2P1 SELB1 VDDH VSS kaosa_probe
-XP2 PROBE2 VCAL ISUM HOLD2 PHI1T2 PHI1C2 PHI2P2 SELB2 VDDH VSS kaosa_probe
-XP3 PROBE3 VCAL ISUM HOLD3 PHI1T3 PHI1C3 PHI2P3 SELB3 VDDH VSS kaosa_probe
+XP0 PROBE0 VCAL ISUM HOLD0 PHI1T0 PHI1C0 LIFT0 PHI2P0 SELB0 VDDH VSS kaosa_probe
+XP1 PROBE1 VCAL ISUM HOLD1 PHI1T1 PHI1C1 LIFT1 PHI2P1 SELB1 VDDH VSS kaosa_probe
+XP2 PROBE2 VCAL ISUM HOLD2 PHI1T2 PHI1C2 LIFT2 PHI2P2 SELB2 VDDH VSS kaosa_probe
+XP3 PROBE3 VCAL ISUM HOLD3 PHI1T3 PHI1C3 LIFT3 PHI2P3 SELB3 VDDH VSS kaosa_probe
 * estimated wire from each probe to its node, under 2 um
 CWP0 PROBE0 VSS 0.15f
 CWP1 PROBE1 VSS 0.15f

@@ -1,5 +1,5 @@
 .subckt kaosa_phase CLKS RUN0 RUN1 RUN2 RUN3 SEL0 SEL1 SEL2 SEL3 CALM0 CALM1 CALM2 CALM3
-+ PHI1T0 PHI1T1 PHI1T2 PHI1T3 PHI1C0 PHI1C1 PHI1C2 PHI1C3
++ PHI1T0 PHI1T1 PHI1T2 PHI1T3 PHI1C0 PHI1C1 PHI1C2 PHI1C3 LIFT0 LIFT1 LIFT2 LIFT3
 + PHI2P0 PHI2P1 PHI2P2 PHI2P3 SELB0 SELB1 SELB2 SELB3 VDD VDDH VSS
 
 * CLOCK INPUT
@@ -35,14 +35,14 @@ CW2 PHI1HB VSS 8f
 CW3 PHI2H VSS 8f
 
 * PER-PROBE GATES
-XG0 RUN0 SEL0 CALM0 PHI1H PHI1HB PHI2H PHI1T0 PHI1C0 PHI2P0 SELB0 VDD VDDH VSS kaosa_gate
-XG1 RUN1 SEL1 CALM1 PHI1H PHI1HB PHI2H PHI1T1 PHI1C1 PHI2P1 SELB1 VDD VDDH VSS kaosa_gate
-XG2 RUN2 SEL2 CALM2 PHI1H PHI1HB PHI2H PHI1T2 PHI1C2 PHI2P2 SELB2 VDD VDDH VSS kaosa_gate
-XG3 RUN3 SEL3 CALM3 PHI1H PHI1HB PHI2H PHI1T3 PHI1C3 PHI2P3 SELB3 VDD VDDH VSS kaosa_gate
+XG0 RUN0 SEL0 CALM0 PHI1H PHI1HB PHI2H PHI1T0 PHI1C0 LIFT0 PHI2P0 SELB0 VDD VDDH VSS kaosa_gate
+XG1 RUN1 SEL1 CALM1 PHI1H PHI1HB PHI2H PHI1T1 PHI1C1 LIFT1 PHI2P1 SELB1 VDD VDDH VSS kaosa_gate
+XG2 RUN2 SEL2 CALM2 PHI1H PHI1HB PHI2H PHI1T2 PHI1C2 LIFT2 PHI2P2 SELB2 VDD VDDH VSS kaosa_gate
+XG3 RUN3 SEL3 CALM3 PHI1H PHI1HB PHI2H PHI1T3 PHI1C3 LIFT3 PHI2P3 SELB3 VDD VDDH VSS kaosa_gate
 
 .ends kaosa_phase
 
-.subckt kaosa_gate RUN SEL CALM PHI1H PHI1HB PHI2H PHI1T PHI1C PHI2 SELB VDD VDDH VSS
+.subckt kaosa_gate RUN SEL CALM PHI1H PHI1HB PHI2H PHI1T PHI1C LIFT PHI2 SELB VDD VDDH VSS
 
 * CONTROL TO VDDH
 * static shifters, slow but settled long before the latches open
@@ -74,6 +74,23 @@ XDX XFERB PHI2 VDDH VSS kaosa_inv5 wn=0.84 wp=1.5
 CWT PHI1T VSS 0.5f
 CWC PHI1C VSS 0.5f
 CWX PHI2 VSS 0.5f
+
+* BOTTOM PLATE OF C1
+* LIFT is held at VSS while M1 or M3 tracks and at VLIFT otherwise. It rises a gate
+* after M1's gate falls, so the lift lands on the held charge. It falls with M1's gate
+* rising, while the probed node already drives HOLD1. Pulling it down two gates earlier
+* gave the same HOLD1 at closing as without the lift, but 0.12 fF more on SE.
+XNL TRACKB CALB TRACKING VDDH VSS kaosa_nand25
+XIL TRACKING LIFTUP VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
+* smallest switches, for the least charge injected into LIFT and VLIFT
+XMLU VLIFT LIFTUP LIFT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
+XMLD LIFT TRACKING VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
+* VLIFT = 0.3 VDD, about 30 kohm over 12.6 kohm. The pedestal grows with the supplies,
+* and 0.3 VDD covers fast_hot with the least lift at slow_cold.
+XRLT VDD VLIFT VSS sky130_fd_pr__res_high_po_0p35 l=28
+XRLB VLIFT VSS VSS sky130_fd_pr__res_high_po_0p35 l=12
+* about 33 fF against 8.9 kohm, so VLIFT has settled again long before M2 opens
+XCL VLIFT VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends kaosa_gate
 

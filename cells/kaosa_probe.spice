@@ -1,4 +1,4 @@
-.subckt kaosa_probe IN VCAL ISUM HOLD2 PHI1T PHI1C PHI2 SELB VDDH VSS
+.subckt kaosa_probe IN VCAL ISUM HOLD2 PHI1T PHI1C LIFT PHI2 SELB VDDH VSS
 
 * TRACK, CALIBRATION AND TRANSFER SWITCHES
 * M1, M3 and M2 share one diffusion on HOLD1, so each carries a third of it.
@@ -10,7 +10,9 @@ XM2 HOLD2 PHI2 HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.
 
 * HOLD CAPACITORS
 * smallest MIM that capm.1 allows, for the least load on the probed node
-XC1 HOLD1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* Its bottom plate is LIFT, which rises about 0.3 VDD once M1 or M3 has opened and so
+* lifts HOLD1 over the pedestal, so no hold node goes below ground at 0 V input.
+XC1 HOLD1 LIFT sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * with the bootstrapped gate of M4 this sets r near 0.58
 XC2 HOLD2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
