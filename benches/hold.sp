@@ -18,7 +18,7 @@ Vcal vcal 0 0
 * PROBED NODE
 * A 120 fF bitline behind 1 kohm. The levels fall from 2.1 V to 0 V, so the hold nodes
 * settle from above into the 0 V level, 12 cycles for the first level and 10 for the
-* rest. Each change is made 2 ns before CLKS rises, while M1 is open.
+* rest. Each change is made 2.5 ns before CLKS rises, while M1 is open.
 Vin insrc 0 pwl(0 2.1 119.2n 2.1 119.3n 2.0 220.2n 2.0 220.3n 1.5 321.2n 1.5 321.3n 1.0
 + 422.2n 1.0 422.3n 0.5 523.2n 0.5 523.3n 0.1 624.2n 0.1 624.3n 0)
 Rin insrc p0 1k

@@ -11,20 +11,44 @@ The core (cells/kaosa_core.spice) contains four probes, the phase generator with
 | M1 track switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | probed node to HOLD1 |
 | M3 calibration switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | VCAL to HOLD1 |
 | M2 transfer switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | HOLD1 to HOLD2 |
-| C1, C2 | cap_mim_m3_1 | 1 x 1 um | HOLD1, HOLD2 |
+| C1 | cap_mim_m3_1 | 1 x 1 um | HOLD1 to LIFT |
+| C2 | cap_mim_m3_1 | 1 x 1 um | HOLD2 |
 | M4 V-to-I | pfet_g5v0d10v5 | W 2 L 0.5, body at VDDH | gate HOLD2, drain ISUM |
 | RDEG | res_high_po_0p35 | L 20 um, about 21 kohm | rail to M4 source |
 | M5 disable | pfet_g5v0d10v5 | W 4 L 0.5 | VDDH to rail |
 
-M4 was first drawn at W 4 as planned. Its gate gave r = 0.63, and at that r a hold of twelve cycles leaves r^12 of a 0.3 V step above 1 mV, which the calibration refuses. At W 2 we measured r between 0.57 and 0.62 over the span (dc bench, typical, schematic). The saturation margin Vg + |Vt| - Vd does not depend on W, and the sat bench still gives 469 mV at slow_cold and 474 mV at fast_hot.
+M4 was first drawn at W 4 as planned. Its gate gave r = 0.63, and at that r a hold of twelve cycles leaves r^12 of a 0.3 V step above 1 mV, which the calibration refuses. At W 2 we measured r between 0.57 and 0.62 over the span (dc bench, typical, schematic). The saturation margin Vg + |Vt| - Vd does not depend on W, and the sat bench still gave 469 mV at slow_cold and 474 mV at fast_hot before the lift of C1.
 
-The pedestal of M1 and M3 takes HOLD1 0.31 to 0.44 V below the input. It is removed by the calibration through the replica M3, but at 0 V input HOLD1 goes negative, the open switch conducts weakly from its 0 V side and the transfer bends. This is what limits the cubic fit (see Design failures).
+### Hold above ground
+
+On its own, the pedestal of M1 and M3 takes HOLD1 0.30 to 0.45 V below the input, and at 0 V input both hold nodes sit below ground (HOLD1 -305 mV and HOLD2 -258 mV at typical), so the switches whose gates are at 0 V conduct from the hold node's side and the transfer bends at the bottom. We now lift the bottom plate of C1 after M1 or M3 opens. In each kaosa_gate the node LIFT is pulled to VSS while the probe tracks (an NMOS gated by TRACKING, the NAND of TRACKB and CALB) and to VLIFT when it holds (an NMOS gated by the inverse, one gate later). VLIFT is 0.3 VDD from a res_high_po divider of 30 and 12.6 kohm with a 4 x 4 um MIM. The lift does not depend on the level and is the same in calibration, so M1 and M3 stay exact replicas and the calibration removes the lift with the pedestal.
+
+C1 stays the only capacitor on the probed node, and its bottom plate is held at VSS while tracking, so the load is unchanged. LIFT falls as M1's gate rises, while the probed node already drives HOLD1.
+
+The figures are from `signoff sim` runs of the named benches on the schematic, except the rows marked scratch.
+
+| Figure (schematic) | Bench | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| held pedestal on HOLD1, 0 to 2.1 V | hold | +0.17 to +0.21 V | +0.23 to +0.25 V | +0.08 to +0.16 V |
+| lowest held HOLD1 or HOLD2, 0 V input (hold_floor_mv) | hold | 156 mV | 181 mV | 120 mV |
+| lowest HOLD1 at M1's edges, 0 V input (edge_floor_mv) | hold | -318 mV | -276 mV | -330 mV |
+| HOLD2 as M4 reads it, 2.1 V input | hold | 2.35 V | 2.38 V | 2.29 V |
+| kick on a 120 fF node behind 1 kohm as M1 closes | hold | 17.6 mV | 17.0 mV | 17.7 mV |
+| same kick without the lift | hold (scratch) | 11.8 mV | 9.2 mV | 14.9 mV |
+| probe on the bitline, share of it | load | 3.86% | 4.03% | 3.72% |
+| probe on SE, CLKI | load | 4.47, 4.48 fF | 5.25, 5.24 fF | 3.73, 3.73 fF |
+| saturation margin | sat | | 766 mV | 808 mV |
+| rail power | power | 4.84 mW | 3.19 mW | |
+
+Note that HOLD1 still goes below ground for about 0.2 ns after M1 opens, before LIFT rises (edge_floor_mv). This is the break-before-make gap. We estimate that a switch at 0.3 V gate-source voltage moves a hold node by far less than a microvolt in it. The hold bench judges HOLD1 only while M1 is open, outside 0.4 ns before to 0.3 ns after M1 closes and 0.1 ns before to 0.4 ns after it opens. The four dividers draw about 0.15 mA from VDD.
+
+With the lift, the step of the settled current from 0 V to 0.15 V is as large as mid-span, but the cubic fit is not better. We swept VCAL over 15 levels from 0 V to 2.1 V with probe 0 in calibration and fitted a cubic with kaosa::calibrate (scratch deck, schematic, 20 ps maximum time step, because an earlier lift driver gave 18.8 mV at 100 ps and 7.4 mV at 20 ps). The rms residual is 7.95 mV at typical, 6.06 mV at slow_cold and 5.47 mV at fast_hot, against 7.70, 3.70 and 17.1 mV without the lift. The residuals swing with turns near 0.3 V and 0.8 V of VCAL at typical (HOLD2 near 0.5 V and 1 V), so a cubic cannot follow them. Without the lift they swing as much, with turns near 0.4 V and 1.6 V. r is 0.578 to 0.602 at typical, 0.560 to 0.583 at slow_cold and 0.593 to 0.621 at fast_hot (same runs). The 2 mV target for the fit is not met.
 
 ### Phases and gates
 
 kaosa_phase makes phase 1 (track) from the high half of CLKS and phase 2 (transfer) from the low half with a cross-coupled NOR pair at 1.8 V. Each feedback path has four long-channel inverters. Two cross-coupled level shifters take the phases to VDDH, where buffers drive the four probes. At typical the track phase rises 1.74 ns after CLKS rises and falls 0.74 ns after it falls, and the dead times are 0.83 ns and 0.97 ns (scratch run, schematic, typical). M1's gate falls from 4.5 V to 0.5 V in 44 ps at typical in that run.
 
-Each probe has static level shifters for RUN, SEL and CALM, dynamic latches that pass them only while phase 1 is low, two NAND3 gates for the track and calibration phases and a NAND2 for the transfer phase, each with a local driver. In the whole circuit the control register takes the falling edge of CLKS (through a kit inverter), so its outputs change at the start of the low half, reach the latches while they are open, and first act on the next track phase.
+Each probe has static level shifters for RUN, SEL and CALM, dynamic latches that pass them only while phase 1 is low, two NAND3 gates for the track and calibration phases and a NAND2 for the transfer phase, each with a local driver, and the LIFT switches for the bottom plate of C1. In the whole circuit the control register takes the falling edge of CLKS (through a kit inverter), so its outputs change at the start of the low half, reach the latches while they are open, and first act on the next track phase.
 
 ### Mirrors and beat
 
@@ -52,6 +76,9 @@ The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spa
 - The plain beat inverter on the clock probe's HOLD2 raised its r to 0.66, and to 0.69 near the inverter's threshold, through the Miller effect on its overlaps. The input stage is now cascoded and minimum size. In the whole circuit the clock probe still reached r = 0.74 near 1.2 V, and 16-cycle holds were refused, so the clock probe's levels are held 24 cycles. The comparator's load also leaves the clock probe's cubic at 11 mV rms (dc bench, typical). Moving the comparator off C2 is open.
 - The dc bench first selected the next probe in the cycle whose sample was still to be read, so the last test level of each probe read the next probe. Each probe's run now ends one cycle later.
 - A dummy switch driven from VDDH, which turns on after M1 or M3 opens, made the pedestal positive (+0.29 to +0.60 V) but more level dependent, and the cubic residual grew from 6.6 mV to 13.6 mV rms (scratch run, schematic, typical). It was taken out. This is the first recorded attempt on the dc_error row.
+- A same-size dummy NMOS on HOLD1, driven by the NOR of M1's and M3's gates, took the held pedestal to +0.29 V at 2.1 V and +0.53 V at 0 V and HOLD2 to 2.40 V at the top (hold bench, scratch, schematic, typical). It also loaded C1 with its gate during the transfer, so r fell to 0.44, below its 0.45 floor, and the cubic residual rose to 14.3 mV (100 ps step). A smaller dummy is not possible at the minimum W and L, and every device on HOLD1 adds load on the probed node. We lift the bottom plate of C1 instead.
+- A PMOS half (W 0.42 L 0.5) beside M1 and M3, driven by the inverted phases, is off at 0 V input and cancels only its overlap charge. The held HOLD1 stayed at -127 mV at 0 V input and typical (hold bench, scratch), and the added junction took the bitline row to 5.17% at slow_cold (load bench, scratch). It was not kept.
+- The first lift pulled LIFT down two gates after M1 closed. The charge it then drew through M1 fell inside the load bench's window, and the bitline figure rose from 4.16% to 4.26% at slow_cold. Pulling LIFT down from PHI1H, before M1 closes, gave a pedestal of +0.38 V while LIFT floated at M1's opening, and with a second pull-down held until M1 opened it gave 4.16% but 5.43 fF on SE against 5.31 fF. LIFT now falls with M1's gate (4.03% and 5.25 fF).
 - In the whole run the upper cells must not include the listed leaf blocks, which the simulation set-up supplies. The first rom_column.spice did, and ngspice warned of each subcircuit defined twice.
 
 The ROM column's own failures are in doc/rom_column.md, and those of the control register in doc/kaosa_ctrl.md.
@@ -62,3 +89,5 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - The whole run takes 1048 sampling cycles, most of them calibration (four sweeps of eight levels), and costs about 2.5 CPU seconds a cycle with the ROM, the core, the control register and the kit buffers (about 540 MOS devices). Its corner and mismatch runs set the CI wall time.
 - The benches run at ngspice's default reltol of 1e-3. IOUT sits near 30 mV, so its tolerance is about 30 uV, or about 4 mV at the input. The gm bench's nominal ratio moved from 98.5% to 101.3% between reltol 1e-3 and 1e-4 (scratch runs, schematic, typical), and reltol 1e-4 costs about three times the CPU time. The error rows carry this until it is settled.
 - The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
+- The cubic fit of the calibrated transfer leaves 5.5 to 8.0 mV rms with the lift, above the 2 mV that the reconstruction needs. Its swing has a shorter period than the span, with or without the lift, so its source is still to be found.
+- The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts.
