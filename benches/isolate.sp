@@ -42,9 +42,6 @@ XDUT p0 off off clk clks run0 off off run3 sel0 off off off calm0 off off off vc
 Rload iout 0 50
 Cload iout 0 2p
 
-* The two runs are compared to 2 uV of IOUT, well under the default tolerance, and at
-* reltol 1e-3 the held levels wander by tens of millivolts from cycle to cycle.
-.option reltol=1e-4
 .save v(iout) v(xdut.hold0)
 .tran 100p 1350n 0 20p
 .control

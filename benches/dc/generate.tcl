@@ -17,10 +17,12 @@ foreach segment [dict get $plan segments] {
         lset run $k [concat [lindex $run $k] [list $begin [expr {$k == $probe ? $high : 0}]]]
     }
     lset calm $probe [concat [lindex $calm $probe] [list $begin $high [whole::vcal_time [dict get $segment track]] 0]]
+    lappend vcal $begin $high
     foreach level [dict get $segment sweep] {
         lassign $level v n
         lappend vcal [whole::vcal_time $n] $v
     }
+    lappend vcal [whole::vcal_time [dict get $segment track]] $high
     foreach level [dict get $segment tests] {
         lassign $level v n
         lset inputs $probe [concat [lindex $inputs $probe] [list [whole::vcal_time $n] $v]]

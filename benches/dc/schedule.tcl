@@ -5,8 +5,8 @@ namespace eval dc {
     variable test_hold 12
 }
 
-# Each probe in turn is selected and calibrated, then tracks its node at each
-# test level. Returns a dict: cycles, segments (probe, start, sweep, track, tests).
+# Each probe in turn is selected and calibrated from VCAL at VDD, as in the
+# whole run, then tracks its node at each test level with VCAL back at VDD. Returns a dict: cycles, segments (probe, start, sweep, track, tests).
 proc dc::plan {} {
     variable tests
     variable test_hold

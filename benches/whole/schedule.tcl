@@ -4,14 +4,13 @@ namespace eval whole {
     variable delay 0.5e-9        ;# first rise of the sampling clock
     variable rows {1 0 0 1 0 1 1 0}
     variable levels {2.1 1.8 1.5 1.2 0.9 0.6 0.3 0.0}
-    variable preset 10           ;# VCAL at VDD first, which absorbs the kick of selecting the probe
-    variable hold 14             ;# r^14 of a 0.3 V step is 0.6 mV at r = 0.64
-    variable clock_hold 24       ;# the beat comparator on its C2 takes the clock probe's r to 0.74 and more
-    variable vdd_hold 10         ;# C1 charged to VDD before M1 first closes
+    variable preset 4            ;# VCAL at VDD while the converter's rail comes up with RUN
+    variable hold 7              ;# two dropped, five fitted with r(V) over the whole sweep
+    variable vdd_hold {0 10 1 10 2 3 3 3} ;# cycles at VDD after the sweep, by probe
     variable samples 100
     variable drop 2
     variable alternate 10        ;# ROM cycles of alternating data after M1 first closes
-    variable order {3 2 0 1}
+    variable order {3 0 2 1}
 }
 
 # TIMES OF A SAMPLING CYCLE
@@ -25,8 +24,10 @@ proc whole::rise {n} {
 proc whole::control_time {n} { expr {[rise $n] + 1e-9} }
 proc whole::vcal_time {n} { expr {[rise $n] + 7e-9} }
 proc whole::sample_time {n} { expr {[rise $n] + 5.05e-9} }
-# sample n is held on C2 from phase 2 of cycle n, and read at the end of the next track phase
-proc whole::read_time {n} { expr {[rise [expr {$n + 1}]] + 4.75e-9} }
+# Sample n is read late in the transfer phase of cycle n, while C1 and C2 still
+# share it. The track phase of cycle n + 1 then brings the next level onto C1
+# only after the reading.
+proc whole::read_time {n} { expr {[rise [expr {$n + 1}]] + 0.25e-9} }
 
 # ROM cycle in which a time falls
 proc whole::rom_cycle {t} {
@@ -39,13 +40,11 @@ proc whole::rom_cycle {t} {
 proc whole::sweep {probe atName} {
     variable levels
     variable hold
-    variable clock_hold
     upvar 1 $atName at
-    set length [expr {$probe == 3 ? $clock_hold : $hold}]
     set sweep {}
     foreach level $levels {
-        lappend sweep [list $level $at $length]
-        incr at $length
+        lappend sweep [list $level $at $hold]
+        incr at $hold
     }
     return $sweep
 }
@@ -76,14 +75,14 @@ proc whole::plan {} {
         set extra 0
         if {$probe == 0} {
             while {1} {
-                set close [expr {[rise [expr {$at + $vdd_hold + $extra + 1}]] + 1.74e-9}]
+                set close [expr {[rise [expr {$at + [dict get $vdd_hold $probe] + $extra + 1}]] + 1.74e-9}]
                 set phase [expr {$close - $period * [rom_cycle $close]}]
                 if {$phase > 1.2e-9 && $phase < 1.45e-9} break
                 incr extra
             }
         }
-        set precharge [list $at [expr {$vdd_hold + $extra}]]
-        set track [expr {$at + $vdd_hold + $extra}]
+        set precharge [list $at [expr {[dict get $vdd_hold $probe] + $extra}]]
+        set track [expr {$at + [dict get $vdd_hold $probe] + $extra}]
         set first [expr {$track + 1 + $drop}]
         if {$probe in {0 1}} {
             set close [expr {[rise [expr {$track + 1}]] + 1.74e-9}]
