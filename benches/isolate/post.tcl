@@ -15,6 +15,7 @@ set vdd $env(SIGNOFF_VDD)
 # selected in cycle 17, eight levels of 14 cycles from cycle 20
 set select 17
 set first 20
+set hold 14
 
 foreach run {on off} {
     read_waves [file join $folder isolate_$run.txt] {time iout hold}
@@ -22,8 +23,8 @@ foreach run {on off} {
     set sweep {}
     set n $first
     foreach v $whole::levels {
-        lappend sweep [list $v [readings $n $whole::hold]]
-        incr n $whole::hold
+        lappend sweep [list $v [readings $n $hold]]
+        incr n $hold
     }
     if {[catch {kaosa::calibrate $sweep -from $vdd} cal]} { fail "clock probe $run: $cal" }
     puts "probe 0 calibration, clock probe $run:"

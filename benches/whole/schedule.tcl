@@ -5,7 +5,7 @@ namespace eval whole {
     variable rows {1 0 0 1 0 1 1 0}
     variable levels {2.1 1.8 1.5 1.2 0.9 0.6 0.3 0.0}
     variable preset 4            ;# VCAL at VDD while the converter's rail comes up with RUN
-    variable hold 7              ;# two dropped, five fitted with r(V) over the whole sweep
+    variable hold 9              ;# two dropped, seven fitted with r(V) over the whole sweep
     variable vdd_hold {0 10 1 10 2 3 3 3} ;# cycles at VDD after the sweep, by probe
     variable samples 100
     variable drop 2
