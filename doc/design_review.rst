@@ -30,8 +30,9 @@ stands in signoff/pending.
      - Levels held six cycles still lag by r^6 of their step, all with one
        sign on an up sweep.
      - high
-     - Each level is extrapolated with its measured r, and a hold that
-       leaves r^n times the step at 1 mV or more is refused.
+     - r(V) is fitted over the whole sweep with every level's settled
+       current, and a level whose settled value moves by 1 mV or more when r
+       moves by two standard errors is refused.
      - tests/tcl/calibrate.test (up and down sweeps within 1 mV, short hold
        refused), dc bench.
    * - R3
@@ -87,8 +88,9 @@ stands in signoff/pending.
      - A run that ends early, or whose reconstruction refuses its data,
        prints zero failures from zero checks.
      - medium
-     - The project's own row holds whole.function_checks to the full count,
-       and a refused probe counts as a failure.
+     - The project's own row holds whole.function_checks to the full count
+       of the run (800 since the run was shortened to 784 cycles), and a
+       refused probe counts as a failure.
      - row function_checks_full.
    * - R10
      - The whole run takes 10 to 15 minutes, and corners, mismatch and
@@ -119,3 +121,66 @@ stands in signoff/pending.
        extracted, and the whole and load benches then take the extracted
        netlists.
      - not yet covered: core_layout and bitline_layout in signoff/pending.
+   * - L1
+     - The pedestal of M1 and M3 takes HOLD1 below ground at 0 V input, and
+       M2's own opening takes HOLD2 lower. Switches at 0 V then conduct from
+       the hold node's side and the transfer bends (6.5 mV rms cubic
+       residual).
+     - high
+     - The bottom plate of C1 is lifted to 0.3 VDD once M1 or M3 opens and
+       pulled to VSS while the probe tracks. M1 and M3 stay exact replicas.
+       HOLD1 still dips below ground for about 0.2 ns after M1 opens.
+     - hold bench at every corner (hold_floor_mv, edge_floor_mv). The 2 mV
+       target for the cubic residual is not met, and the edge dip is not
+       covered.
+   * - L2
+     - The last reading of each level is taken in the next track phase,
+       after the next level has reached C1.
+     - high
+     - Each sample is read 0.25 ns after CLKS rises, late in its own
+       transfer phase and before the next track phase.
+     - dc bench. The check that every level's last step lies within 2 uV of
+       its geometric curve is not built yet.
+   * - L3
+     - The decks ran at reltol 1e-3, where held levels alternate by
+       +-0.1 mV of IOUT from cycle to cycle.
+     - high
+     - The configuration sets gear integration at reltol 1e-4. The whole
+       deck keeps the default tolerances for CPU time.
+     - the convergence check in doc/design_notes.md. Gear at reltol 1e-4
+       misses its 1 mV criterion by 3.1 mV at typical, and only trap at
+       reltol 1e-4 with trtol 1 passes, at typical only, so the finding is
+       not yet covered.
+   * - L4
+     - A running, deselected probe empties its M4 source node into ISUM, and
+       selecting a probe kicks its HOLD2 by 0.6 V.
+     - high
+     - Every running probe's M4 drain is steered to ISUM or to its own
+       replica of the select mirror's diode, make-before-break, and M5
+       follows RUN.
+     - isolate bench (isolate_r, isolate_uv, select_step_mv). The r and 2 uV
+       targets are not met yet.
+   * - L5
+     - The beat comparator loads and kicks the clock probe's C2, so that
+       probe's r is 0.62 to 0.68 and its residual 11.2 mV rms.
+     - medium
+     - BEAT is a kit flip-flop on the ROM clock node clocked at the sampling
+       instant, and nothing loads C2.
+     - beat bench (beat_failures) and the dc bench, where the clock probe's
+       r is within 0.01 of the others.
+   * - L6
+     - The dc bench gives VCAL no preset at VDD between probes, and the leak
+       bench never holds a sample taken at 0 V.
+     - medium
+     - VCAL is preset at VDD before each sweep and held there during the
+       test levels, as in the whole run.
+     - dc bench. The leak transient is not built yet.
+   * - L7
+     - One whole run costs 47 CPU minutes and CI 55 minutes before the core
+       is extracted.
+     - high
+     - r(V) is fitted over the whole sweep, so levels are held 9 cycles, and
+       the selection preset is 4 cycles. The run is 784 cycles.
+     - whole.cpu_s_per_cycle and the CI wall time. At gear and reltol 1e-4
+       the run costs about 107 CPU minutes against 20, so it is not yet
+       covered.

@@ -88,6 +88,38 @@ BEAT comes from a kit flip-flop (sky130_fd_sc_hd__dfxtp_1) whose D input is the 
 
 Against the SE probe, which is the same probe without the flip-flop, the D input adds 0.7 to 3.1 fF to the clock node over the ramp, the most near its switching threshold (load bench, slow_cold). With the comparator gone the clock probe's r is 0.577 to 0.584 on the levels that settle cleanly, the same as probe 0's, against 0.62 to 0.68 with the comparator (scratch run of the isolate deck with probe 3 calibrated, typical, reltol 1e-4). Its calibration there is refused at 2.1 V and 1.8 V by the clock-edge disturbance described under the drain steering.
 
+## Readout timing
+
+Each sample is read 0.25 ns after CLKS rises in the next cycle, late in its own transfer phase, while C1 and C2 still share it. Phase 2 falls 0.60 ns (fast_hot) to 0.90 ns (slow_cold) after CLKS rises, and phase 1 rises 1.5 to 2.3 ns after it, so the next level or input reaches C1 only after the reading (scratch run of kaosa_core, DC input, schematic). The first schedule read in the next track phase, 4.75 ns after CLKS rose, when C1 already held the next level. In a DC sweep the reading then sees the constant held level plus whatever couples from C1, so the last reading of each level saw the next level.
+
+IOUT then has 3.1 ns (slow_cold) to 3.7 ns (fast_hot) to settle from the start of phase 2. At slow_cold it is still 0.3% of its last step away at the reading. A settling error that is a fixed share of each step leaves the recursion geometric with the same r, so calibration absorbs it, and in acquisition it only mixes 0.3% of the previous sample into each rebuilt one.
+
+## Simulator settings
+
+We chose the integration method and tolerances with a scratch deck of the core in which probe 0 is calibrated (eight levels held 14 cycles) and then tracks 2.0, 1.0 and 0.1 V, 138 cycles in all. The check compares the last three readings of every level, in millivolts at the input, against a tight reference (gear, reltol 1e-5, chgtol 1e-18, 2043 CPU seconds). The deck ran on the core before the drain steering and the lift of C1.
+
+| Setting | CPU s, typical | Worst difference from the reference, typical | Readings about the fit |
+|---|---|---|---|
+| trap, reltol 1e-3 (ngspice's default) | 57 | 98.7 mV | |
+| trap, reltol 1e-4 | 132 | 9.8 mV | |
+| gear, reltol 3e-4 | 101 | 10.0 mV | 1.47 mV rms |
+| gear, reltol 2e-4 | 114 | 9.7 mV | 0.55 mV rms |
+| gear, reltol 1e-4 | 150 | 3.1 mV | 0.20 mV rms |
+| gear, reltol 1e-3, chgtol 1e-17 | 194 | 1.5 mV | 0.21 mV rms |
+| gear, reltol 1e-4, chgtol 1e-17 | 509 | 1.7 mV | 0.06 mV rms |
+| gear, reltol 1e-4, trtol 1 | 260 | 2.1 mV | 0.06 mV rms |
+| trap, reltol 1e-4, trtol 1 | 195 | 0.66 mV | 0.07 mV rms |
+
+At fast_hot the same comparison against gear, reltol 1e-4, chgtol 1e-17 gave 5.0 mV for gear at reltol 1e-4 and 1.2 mV for trap at reltol 1e-4 with trtol 1, so fast_hot has no converged reference yet. Only trap at reltol 1e-4 with trtol 1 passes the 1 mV criterion, and only at typical. The configuration uses gear at reltol 1e-4, which fails it by 3.1 mV, because the passing setting costs 1.3 times as much and the whole run does not fit in CI even at gear. No error figure of the dc or whole bench is therefore a converged one.
+
+Any XSPICE instance in the netlist halves ngspice's median time step. A 101 ns run of the whole circuit took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). The d_cosim control register therefore costs about half of the whole run's CPU time.
+
+## Run length
+
+Calibration fits r(V) over the whole sweep (doc/calibration.md), so each level is held 9 cycles (7 fitted) instead of 14 or 24, and the drain steering removes the selection kick, so the preset at VDD before each sweep is 4 cycles instead of 10. The whole run is 784 sampling cycles against 1048. The dc bench at typical with 7-cycle holds refused probe 0 at 2.1 V, whose settling bound was 2.01 mV, and the bounds of all four probes ran from 0.45 to 2.0 mV (dc bench, typical, schematic, gear at reltol 1e-4). Nine cycles take them to about a quarter of that.
+
+At gear and reltol 1e-4 the whole circuit costs 8.2 CPU seconds a cycle with KLU and 9.6 without (scratch runs of 60 cycles at typical), or about 107 CPU minutes a run, against 20 minutes that the review set. The whole deck therefore keeps ngspice's default tolerances (trap, reltol 1e-3), whose readings the table above shows to be far from converged. One whole run at typical with gear at reltol 1e-4 was made outside CI (see the function rows below).
+
 ## Bitline capacitance and the probe's load
 
 The bitline is computed in doc/rom_column.md at 114 fF (typical) and 131 fF (slow_cold) from its cell and pitch, and rom_bitline simulates at 110.9 fF and 125.1 fF. The load bench measures the probe's added capacitance while tracking as the difference between the currents into a probed bitline and its twin without a probe, under a 12 mV/ns ramp.
