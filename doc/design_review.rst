@@ -145,12 +145,12 @@ stands in signoff/pending.
      - The decks ran at reltol 1e-3, where held levels alternate by
        +-0.1 mV of IOUT from cycle to cycle.
      - high
-     - The configuration sets gear integration at reltol 1e-4. The whole
-       deck keeps the default tolerances for CPU time.
-     - the convergence check in doc/design_notes.md. Gear at reltol 1e-4
-       misses its 1 mV criterion by 3.1 mV at typical, and only trap at
-       reltol 1e-4 with trtol 1 passes, at typical only, so the finding is
-       not yet covered.
+     - The configuration sets trap integration at reltol 1e-4 with trtol 1.
+       The whole deck keeps reltol 1e-3 for CPU time.
+     - the convergence check in doc/design_notes.md. The setting agrees with
+       the tight reference within 0.66 mV at typical. fast_hot has no
+       converged reference yet, and the whole deck's setting is 10.5 mV
+       off, so the finding is not yet covered.
    * - L4
      - A running, deselected probe empties its M4 source node into ISUM, and
        selecting a probe kicks its HOLD2 by 0.6 V.
@@ -181,6 +181,5 @@ stands in signoff/pending.
      - high
      - r(V) is fitted over the whole sweep, so levels are held 9 cycles, and
        the selection preset is 4 cycles. The run is 784 cycles.
-     - whole.cpu_s_per_cycle and the CI wall time. At gear and reltol 1e-4
-       the run costs about 107 CPU minutes against 20, so it is not yet
-       covered.
+     - whole.cpu_s_per_cycle and the CI wall time. At reltol 1e-4 the run
+       costs about 90 CPU minutes against 20, so it is not yet covered.

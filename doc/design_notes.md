@@ -102,6 +102,7 @@ We chose the integration method and tolerances with a scratch deck of the core i
 |---|---|---|---|
 | trap, reltol 1e-3 (ngspice's default) | 57 | 98.7 mV | |
 | trap, reltol 1e-4 | 132 | 9.8 mV | |
+| trap, reltol 1e-3, trtol 1 | 98 | 10.5 mV | 1.66 mV rms |
 | gear, reltol 3e-4 | 101 | 10.0 mV | 1.47 mV rms |
 | gear, reltol 2e-4 | 114 | 9.7 mV | 0.55 mV rms |
 | gear, reltol 1e-4 | 150 | 3.1 mV | 0.20 mV rms |
@@ -110,15 +111,15 @@ We chose the integration method and tolerances with a scratch deck of the core i
 | gear, reltol 1e-4, trtol 1 | 260 | 2.1 mV | 0.06 mV rms |
 | trap, reltol 1e-4, trtol 1 | 195 | 0.66 mV | 0.07 mV rms |
 
-At fast_hot the same comparison against gear, reltol 1e-4, chgtol 1e-17 gave 5.0 mV for gear at reltol 1e-4 and 1.2 mV for trap at reltol 1e-4 with trtol 1, so fast_hot has no converged reference yet. Only trap at reltol 1e-4 with trtol 1 passes the 1 mV criterion, and only at typical. The configuration uses gear at reltol 1e-4, which fails it by 3.1 mV, because the passing setting costs 1.3 times as much and the whole run does not fit in CI even at gear. No error figure of the dc or whole bench is therefore a converged one.
+At fast_hot the reference run was not made, and against gear, reltol 1e-4, chgtol 1e-17 it gave 5.0 mV for gear at reltol 1e-4 and 1.2 mV for trap at reltol 1e-4 with trtol 1, so fast_hot has no converged reference yet. The configuration therefore uses trap at reltol 1e-4 with trtol 1, the only setting that passes the 1 mV criterion, at typical. Its check at fast_hot is still open. The tight trtol keeps the truncation error of the switch edges small, which reltol alone does not.
 
-Any XSPICE instance in the netlist halves ngspice's median time step. A 101 ns run of the whole circuit took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). The d_cosim control register therefore costs about half of the whole run's CPU time.
+ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). The whole circuit at reltol 1e-4 costs about 7 CPU seconds a cycle, or 90 CPU minutes a run, against 20 minutes that the review set. The whole deck therefore keeps reltol 1e-3 (with the trtol of 1 that ngspice imposes), which is the setting that the table puts 10 mV from the reference. One whole run at typical with reltol 1e-4 was made outside CI (see the design failures).
 
 ## Run length
 
 Calibration fits r(V) over the whole sweep (doc/calibration.md), so each level is held 9 cycles (7 fitted) instead of 14 or 24, and the drain steering removes the selection kick, so the preset at VDD before each sweep is 4 cycles instead of 10. The whole run is 784 sampling cycles against 1048. The dc bench at typical with 7-cycle holds refused probe 0 at 2.1 V, whose settling bound was 2.01 mV, and the bounds of all four probes ran from 0.45 to 2.0 mV (dc bench, typical, schematic, gear at reltol 1e-4). Nine cycles take them to about a quarter of that.
 
-At gear and reltol 1e-4 the whole circuit costs 8.2 CPU seconds a cycle with KLU and 9.6 without (scratch runs of 60 cycles at typical), or about 107 CPU minutes a run, against 20 minutes that the review set. The whole deck therefore keeps ngspice's default tolerances (trap, reltol 1e-3), whose readings the table above shows to be far from converged. One whole run at typical with gear at reltol 1e-4 was made outside CI (see the function rows below).
+The dc bench figures above come from gear at reltol 1e-4, before the setting was changed.
 
 ## Bitline capacitance and the probe's load
 
