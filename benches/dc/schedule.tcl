@@ -6,7 +6,8 @@ namespace eval dc {
 }
 
 # Each probe in turn is selected and calibrated from VCAL at VDD, as in the
-# whole run, then tracks its node at each test level with VCAL back at VDD. Returns a dict: cycles, segments (probe, start, sweep, track, tests).
+# whole run, then tracks its node at each test level with VCAL back at VDD.
+# Returns a dict: cycles, segments (probe, start, sweep, track, tests).
 proc dc::plan {} {
     variable tests
     variable test_hold

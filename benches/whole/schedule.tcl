@@ -72,17 +72,18 @@ proc whole::plan {} {
         # The bitline probe first closes M1 about 150 ps before SE of a read of 1,
         # the worst case for the kick into a high bitline. The reference probe
         # is not held to this phase, since waiting for it costs up to 99 cycles.
+        set settle [dict get $vdd_hold $probe]
         set extra 0
         if {$probe == 0} {
             while {1} {
-                set close [expr {[rise [expr {$at + [dict get $vdd_hold $probe] + $extra + 1}]] + 1.74e-9}]
+                set close [expr {[rise [expr {$at + $settle + $extra + 1}]] + 1.74e-9}]
                 set phase [expr {$close - $period * [rom_cycle $close]}]
                 if {$phase > 1.2e-9 && $phase < 1.45e-9} break
                 incr extra
             }
         }
-        set precharge [list $at [expr {[dict get $vdd_hold $probe] + $extra}]]
-        set track [expr {$at + [dict get $vdd_hold $probe] + $extra}]
+        set precharge [list $at [expr {$settle + $extra}]]
+        set track [expr {$at + $settle + $extra}]
         set first [expr {$track + 1 + $drop}]
         if {$probe in {0 1}} {
             set close [expr {[rise [expr {$track + 1}]] + 1.74e-9}]
