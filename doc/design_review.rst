@@ -130,9 +130,9 @@ stands in signoff/pending.
      - The bottom plate of C1 is lifted to 0.3 VDD once M1 or M3 opens and
        pulled to VSS while the probe tracks. M1 and M3 stay exact replicas.
        HOLD1 still dips below ground for about 0.2 ns after M1 opens.
-     - hold bench at every corner (hold_floor_mv, edge_floor_mv). The 2 mV
-       target for the cubic residual is not met, and the edge dip is not
-       covered.
+     - hold bench at every corner, project row hold_floor. The 2 mV target
+       for the cubic residual is not met (1.0 to 1.8 mV at slow_cold and
+       typical, dc bench), and the edge dip is not covered.
    * - L2
      - The last reading of each level is taken in the next track phase,
        after the next level has reached C1.
@@ -158,16 +158,16 @@ stands in signoff/pending.
      - Every running probe's M4 drain is steered to ISUM or to its own
        replica of the select mirror's diode, make-before-break, and M5
        follows RUN.
-     - isolate bench (isolate_r, isolate_uv, select_step_mv). The r and 2 uV
-       targets are not met yet.
+     - isolate bench, project rows isolate_ratio and isolate_current, both
+       open in signoff/pending.
    * - L5
      - The beat comparator loads and kicks the clock probe's C2, so that
        probe's r is 0.62 to 0.68 and its residual 11.2 mV rms.
      - medium
      - BEAT is a kit flip-flop on the ROM clock node clocked at the sampling
        instant, and nothing loads C2.
-     - beat bench (beat_failures) and the dc bench, where the clock probe's
-       r is within 0.01 of the others.
+     - beat bench at every corner, project row beat_periods, and the dc
+       bench, where the clock probe's r is within 0.005 of the others.
    * - L6
      - The dc bench gives VCAL no preset at VDD between probes, and the leak
        bench never holds a sample taken at 0 V.

@@ -125,11 +125,11 @@ The dc bench figures above come from gear at reltol 1e-4, before the setting was
 
 The bitline is computed in doc/rom_column.md at 114 fF (typical) and 131 fF (slow_cold) from its cell and pitch, and rom_bitline simulates at 110.9 fF and 125.1 fF. The load bench measures the probe's added capacitance while tracking as the difference between the currents into a probed bitline and its twin without a probe, under a 12 mV/ns ramp.
 
-| Figure (load bench, schematic) | typical | slow_cold | fast_hot |
+| Figure (load bench, schematic, make check of 2026-12-24) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| probe on the bitline, share of it | 3.88% | 4.16% | 4.00% |
-| probe on SE | 4.47 fF | 5.31 fF | 4.52 fF |
-| probe on CLKI | 4.47 fF | 5.31 fF | 4.46 fF |
+| probe on the bitline, share of it | 3.89% | 4.17% | 3.70% |
+| probe on SE | 4.45 fF | 5.31 fF | 3.77 fF |
+| probe on CLKI, with the beat flip-flop | 6.31 fF | 8.27 fF | 6.27 fF |
 
 The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spare on the schematic (review finding R1). The drawn core's wiring on C1 is not included yet, so this stays open until the core and the bitline are extracted.
 
@@ -153,10 +153,16 @@ The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spa
 The ROM column's own failures are in doc/rom_column.md, and those of the control register in doc/kaosa_ctrl.md.
 - In the whole circuit (make check, schematic) the calibrations measured r of 0.67 to 0.75 at some levels, against 0.57 to 0.62 for the core alone in the dc bench, so 14-cycle holds were refused on probe 1 at typical, on probes 1 and 2 at slow_cold and on probes 0 and 1 at fast_hot. At fast_hot the 2.1 V level of probe 2 and the 0 V level in the dc bench did not settle at all (ratio just above 1). The SE and clock probes, whose nodes sit at 0 V for half the period, gave currents up to 50 uV of IOUT past the end of the calibrated span, beyond its 5 mV margin, and were refused. With no rebuilt clock no waveform is judged, so bitline_error and se_rise_excess are not measured yet. We have not yet separated how much of the scatter in r is numerical (reltol 1e-3 on IOUT) and how much is coupling from the ROM's activity into the hold nodes. In mismatch sample 3 at typical only the SE probe was refused, and the chain worked end to end: the bitline was rebuilt to 7.15 mV rms and the reference bitline to 7.43 mV rms over 100 samples each, and the rebuilt clock's fall came 16 ps early (whole bench, schematic). This is the first recorded attempt on the function rows.
 
+- The dc bench on the core with the lift, the drain steering and the beat flip-flop, read in the transfer phase, calibrated from 9-cycle holds and run at trap with reltol 1e-4 and trtol 1, gave a worst DC error of 8.57 mV at typical, 3.74 mV at slow_cold and 15.9 mV at fast_hot (make check in a clean clone, schematic). The cubic leaves 1.6 to 1.8 mV rms at typical, 1.0 mV at slow_cold and 0.6 mV at fast_hot, and the four probes' r lie within 0.005 of each other at every corner. Every probe errs alike, by -0.4 to -3 mV at 2.0 V and -8.5 mV (typical) to -15.9 mV (fast_hot) at 0.1 V. The calibration charges C1 through M3 from VCAL, which the bench drives through 1 kohm onto 1 pF, while the probe tracks its node through M1 onto 100 fF behind 1 kohm. The channel charge of a switch splits towards the side with the lower impedance, and it grows as the level falls, so the pedestal that calibration removes is not the one that acquisition sees. This is the second recorded attempt on the dc_error row.
+
+- One whole run at typical was made outside CI at the configuration's setting (trap, reltol 1e-4, trtol 1, with KLU), from the committed deck with only its .option line changed (scratch run, schematic, 6.26 CPU seconds a cycle, 82 CPU minutes). Every calibration was accepted, with cubic residuals of 1.4 to 1.6 mV rms and r from 0.580 to 0.584 at 0 V on all four probes. The SE and clock probes then refused their data, because their nodes held at 0 V read beyond the calibrated 0 V end by 37 and 56 uV of IOUT at the first refused sample, that is 5.4 and 8.1 mV below 0 V against a margin of 5 mV. This is the pedestal mismatch that the dc bench shows as errors growing towards 0 V. function_failures was 2 (the two refused probes), with 0 of 791 ROM reads wrong and 0 of 4 beat periods failed. As a diagnostic only, the same readings with the margin widened to 20 mV in a scratch copy of the post rebuilt the bitline to 1.33 mV rms and the reference bitline to 1.74 mV rms, put the SE crossings within 11 ps and the clock's fall within 3 ps, and gave an SE rise excess of 98 ps. The library keeps its 5 mV margin, since the currents beyond it are a real error of the probe. This is the second recorded attempt on the function rows.
+
 ## Open items
 
-- The whole run takes 1048 sampling cycles, most of them calibration (four sweeps of eight levels), and costs about 2.5 CPU seconds a cycle with the ROM, the core, the control register and the kit buffers (about 540 MOS devices). Its corner and mismatch runs set the CI wall time.
-- The benches run at ngspice's default reltol of 1e-3. IOUT sits near 30 mV, so its tolerance is about 30 uV, or about 4 mV at the input. The gm bench's nominal ratio moved from 98.5% to 101.3% between reltol 1e-3 and 1e-4 (scratch runs, schematic, typical), and reltol 1e-4 costs about three times the CPU time. The error rows carry this until it is settled.
+- The whole run takes 784 sampling cycles and costs 3.97 CPU seconds a cycle at reltol 1e-3 (make check, typical) and about 7 at reltol 1e-4, where its calibrations would hold. The control register's XSPICE devices make ngspice tighten trtol to 1 for the whole netlist, which costs about half of that. The 20 CPU minutes of the review are not met.
+- At reltol 1e-3 the whole run refuses every calibration. A whole deck that calibrates at reltol 1e-4 within CI's time needs a cheaper control register in simulation or far fewer cycles.
+- The dc errors grow towards 0 V alike on every probe (8.57 mV at typical, 15.9 mV at fast_hot), which points at the calibration switch M3 seeing the low-impedance VCAL while M1 sees the probed node, so their pedestals differ.
+- The cubic fit leaves 1.0 to 1.8 mV rms in the dc bench at slow_cold and typical with the readings in the transfer phase, but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section, a different deck at a 20 ps step, so the 2 mV target is met only in the dc bench and its cause there is not settled.
 - The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
-- The cubic fit of the calibrated transfer leaves 5.5 to 8.0 mV rms with the lift, above the 2 mV that the reconstruction needs. Its swing has a shorter period than the span, with or without the lift, so its source is still to be found.
-- The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts.
+- The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
+- hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current), which `signoff sim` runs at the configuration's setting met at every corner except the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
