@@ -165,4 +165,4 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - The cubic fit leaves 1.0 to 1.8 mV rms in the dc bench at slow_cold and typical with the readings in the transfer phase, but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section, a different deck at a 20 ps step, so the 2 mV target is met only in the dc bench and its cause there is not settled.
 - The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
 - The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
-- hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current), which `signoff sim` runs at the configuration's setting met at every corner except the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
+- hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
