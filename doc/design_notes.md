@@ -2,7 +2,7 @@
 
 ## Sampler core
 
-The core (cells/kaosa_core.spice) contains four probes, the phase generator with the per-probe 5 V gates, the select mirror, the output mirror and the beat comparator. Every device is a kit device, with junction areas and perimeters given, and every wire is a plain capacitor marked as an estimate.
+The core (cells/kaosa_core.spice) contains four probes, the phase generator with the per-probe 5 V gates, the select mirror, the output mirror and the beat flip-flop. Every device is a kit device, with junction areas and perimeters given, and every wire is a plain capacitor marked as an estimate.
 
 ### Probe
 
@@ -136,9 +136,9 @@ The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spa
 ## Design failures
 
 - The first load bench drove each node through 100 ohm alone. Trapezoidal integration rang on the source currents by several microamps, and the window averages gave 5.8 fF at typical and 4.6 fF at slow_cold. Each probed node now has a twin without a probe on the same real load, and the figure is the difference of their currents.
-- Selecting a probe moves the source of its M4 by volts and kicks HOLD2 by about 0.6 V through the gate-source capacitance. The first gm bench read a probe three cycles after selecting it and gave a ratio of 29%. Each calibration now starts with ten cycles at VCAL = VDD, and the gm bench waits 18 cycles. The drain steering now keeps M5 on in every running probe, and the isolate bench reads a step of 2.4 mV or less on selection, but the schedules keep the ten preset cycles until the dc and whole runs are repeated.
-- M4 at W 4 gave r = 0.63, and the calibration refused 12-cycle holds (2 mV left of a 0.3 V step). M4 is now W 2 (r 0.57 to 0.62), and each level is held 14 cycles.
-- The plain beat inverter on the clock probe's HOLD2 raised its r to 0.66, and to 0.69 near the inverter's threshold, through the Miller effect on its overlaps. The input stage is now cascoded and minimum size. In the whole circuit the clock probe still reached r = 0.74 near 1.2 V, and 16-cycle holds were refused, so the clock probe's levels are held 24 cycles. The comparator's load also leaves the clock probe's cubic at 11 mV rms (dc bench, typical). The comparator is now replaced by a flip-flop on the ROM clock node, and the clock probe's holds stay at 24 cycles until the dc and whole runs are repeated.
+- Selecting a probe moves the source of its M4 by volts and kicks HOLD2 by about 0.6 V through the gate-source capacitance. The first gm bench read a probe three cycles after selecting it and gave a ratio of 29%. Each calibration now starts with ten cycles at VCAL = VDD, and the gm bench waits 18 cycles. The drain steering now keeps M5 on in every running probe, and the isolate bench reads a step of 2.4 mV or less on selection, so the schedules now keep four preset cycles, for the rail that comes up with RUN.
+- M4 at W 4 gave r = 0.63, and the calibration refused 12-cycle holds (2 mV left of a 0.3 V step). M4 is now W 2 (r 0.57 to 0.62). Levels were then held 14 cycles, and are now held 9 with r fitted over the whole sweep.
+- The plain beat inverter on the clock probe's HOLD2 raised its r to 0.66, and to 0.69 near the inverter's threshold, through the Miller effect on its overlaps. The input stage is now cascoded and minimum size. In the whole circuit the clock probe still reached r = 0.74 near 1.2 V, and 16-cycle holds were refused, so the clock probe's levels are held 24 cycles. The comparator's load also leaves the clock probe's cubic at 11 mV rms (dc bench, typical). The comparator is now replaced by a flip-flop on the ROM clock node, and the clock probe's levels are now held 9 cycles like the others.
 - The dc bench first selected the next probe in the cycle whose sample was still to be read, so the last test level of each probe read the next probe. Each probe's run now ends one cycle later.
 - A dummy switch driven from VDDH, which turns on after M1 or M3 opens, made the pedestal positive (+0.29 to +0.60 V) but more level dependent, and the cubic residual grew from 6.6 mV to 13.6 mV rms (scratch run, schematic, typical). It was taken out. This is the first recorded attempt on the dc_error row.
 - A same-size dummy NMOS on HOLD1, driven by the NOR of M1's and M3's gates, took the held pedestal to +0.29 V at 2.1 V and +0.53 V at 0 V and HOLD2 to 2.40 V at the top (hold bench, scratch, schematic, typical). It also loaded C1 with its gate during the transfer, so r fell to 0.44, below its 0.45 floor, and the cubic residual rose to 14.3 mV (100 ps step). A smaller dummy is not possible at the minimum W and L, and every device on HOLD1 adds load on the probed node. We lift the bottom plate of C1 instead.
