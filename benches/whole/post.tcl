@@ -202,16 +202,11 @@ proc phase {n} { expr {fmod([whole::sample_time $n], $::period)} }
 while {[phase $begin] < 5e-9 || [phase $begin] >= 5.1e-9} {
     incr begin
 }
-set edges [rising beat $half]
+set beat_period [expr {100 * $whole::ts}]
+set beat_checks [expr {int(floor(([lindex $times end] - [whole::rise $begin]) / $beat_period))}]
 set beat_failures 0
-set beat_checks 0
-for {set n $begin} {[whole::rise [expr {$n + 100}]] <= [lindex $times end]} {incr n 100} {
-    set count 0
-    foreach t $edges {
-        if {$t >= [whole::rise $n] && $t < [whole::rise [expr {$n + 100}]]} { incr count }
-    }
+foreach count [kaosa::edge_counts [rising beat $half] [whole::rise $begin] $beat_period $beat_checks] {
     if {$count != 1} { incr beat_failures }
-    incr beat_checks
 }
 incr failures $beat_failures
 incr checks $beat_checks
