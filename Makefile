@@ -40,8 +40,12 @@ check: test
 # DEMO
 # Rebuilds the bitline and sense enable at the typical corner and plots them.
 demo: rtl
-	signoff sim signoff/kaosa.toml whole --corner typical
-	tclsh benches/whole/plot.tcl build/signoff/kaosa.sim.whole/spec/whole/typical doc/rebuilt_typical.png
+	@command -v gnuplot >/dev/null || { echo "demo: installing gnuplot-nox"; \
+		apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
+	@echo "demo: simulating the whole circuit at the typical corner, about 90 CPU minutes"
+	signoff sim signoff/kaosa.toml whole --corner typical --samples 0 --out build/signoff/demo
+	@echo "demo: plotting the rebuilt bitline and sense enable"
+	tclsh benches/whole/plot.tcl build/signoff/demo/spec/whole/typical doc/rebuilt_typical.png
 
 clean:
 	rm -rf build

@@ -102,7 +102,11 @@ CWX PHI2 VSS 0.5f
 * after M1's gate falls, so the lift lands on the held charge. It falls with M1's gate
 * rising, while the probed node already drives HOLD1. Pulling it down two gates earlier
 * gave the same HOLD1 at closing as without the lift, but 0.12 fF more on SE.
-XNL TRACKB CALB TRACKING VDDH VSS kaosa_nand25
+* The lift is timed from PHI1H in both modes. Taken from TRACKB and CALB, which sat on
+* different inputs of one NAND, it rose at different times in tracking and calibration, and
+* the held levels then differed by up to 2.6 mV over the span.
+XNL PHI1H RUNL LIFTB VDDH VSS kaosa_nand25
+XIT LIFTB TRACKING VDDH VSS kaosa_inv5 wn=0.84 wp=0.84
 XIL TRACKING LIFTUP VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
 * smallest switches, for the least charge injected into LIFT and VLIFT
 XMLU VLIFT LIFTUP LIFT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04

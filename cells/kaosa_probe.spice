@@ -5,8 +5,15 @@
 * With a 5 V gate an NMOS alone passes 0 to 2.1 V, and a PMOS half would add load.
 XM1 IN PHI1T HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
 * replica of M1 on C1, so calibration sees M1's pedestal
-XM3 VCAL PHI1C HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
+XM3 VCALP PHI1C HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
 XM2 HOLD2 PHI2 HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
+
+* CALIBRATION SOURCE
+* M3 sees VCAL through 2 kohm on 100 fF, as M1 sees a bitline. The channel charge
+* of a switch that opens splits by the impedance on either side, so a stiff VCAL left
+* the calibrated pedestal 9 mV (typical) to 12 mV (fast_hot) from the tracked one at 0 V.
+XRC VCAL VCALP VSS sky130_fd_pr__res_high_po_0p35 l=1
+XCC VCALP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * HOLD CAPACITORS
 * smallest MIM that capm.1 allows, for the least load on the probed node

@@ -86,10 +86,6 @@ Cload iout 0 2p
 XDOUT dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__buf_2
 XBEAT beat 0 0 vdd vdd beat_next sky130_fd_sc_hd__inv_2
 
-* The configuration's reltol of 1e-4 costs about 7 CPU seconds a cycle here, over
-* 90 minutes a run, so this deck keeps ngspice's default reltol. ngspice reduces
-* trtol to 1 by itself for the control register's XSPICE devices.
-.option method=trap reltol=1e-3 trtol=1
 .save v(iout) v(dout) v(beat) v(xchip.bl) v(xchip.blref) v(xchip.se) v(xchip.clki)
 .tran 100p STOP
 .control

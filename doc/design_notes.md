@@ -9,7 +9,9 @@ The core (cells/kaosa_core.spice) contains four probes, the phase generator with
 | Device | Kit device | Size | Node |
 |---|---|---|---|
 | M1 track switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | probed node to HOLD1 |
-| M3 calibration switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | VCAL to HOLD1 |
+| M3 calibration switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | VCALP to HOLD1 |
+| RC calibration source | res_high_po_0p35 | L 1 um, 1.96 kohm | VCAL to VCALP |
+| CC calibration source | cap_mim_m3_1 | 7 x 7 um, 102 fF | VCALP |
 | M2 transfer switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | HOLD1 to HOLD2 |
 | C1 | cap_mim_m3_1 | 1 x 1 um | HOLD1 to LIFT |
 | C2 | cap_mim_m3_1 | 1 x 1 um | HOLD2 |
@@ -46,6 +48,36 @@ The figures are from `signoff sim` runs of the named benches on the schematic, e
 Note that HOLD1 still goes below ground for about 0.2 ns after M1 opens, before LIFT rises (edge_floor_mv). This is the break-before-make gap. We estimate that a switch at 0.3 V gate-source voltage moves a hold node by far less than a microvolt in it. The hold bench judges HOLD1 only while M1 is open, outside 0.4 ns before to 0.3 ns after M1 closes and 0.1 ns before to 0.4 ns after it opens. The four dividers draw about 0.15 mA from VDD.
 
 With the lift, the step of the settled current from 0 V to 0.15 V is as large as mid-span, but the cubic fit is not better. We swept VCAL over 15 levels from 0 V to 2.1 V with probe 0 in calibration and fitted a cubic with kaosa::calibrate (scratch deck, schematic, 20 ps maximum time step, because an earlier lift driver gave 18.8 mV at 100 ps and 7.4 mV at 20 ps). The rms residual is 7.95 mV at typical, 6.06 mV at slow_cold and 5.47 mV at fast_hot, against 7.70, 3.70 and 17.1 mV without the lift. The residuals swing with turns near 0.3 V and 0.8 V of VCAL at typical (HOLD2 near 0.5 V and 1 V), so a cubic cannot follow them. Without the lift they swing as much, with turns near 0.4 V and 1.6 V. r is 0.578 to 0.602 at typical, 0.560 to 0.583 at slow_cold and 0.593 to 0.621 at fast_hot (same runs). The 2 mV target for the fit is not met.
+
+### Calibration source
+
+M3 was first tied to the VCAL line, which the benches drive through 1 kohm onto 1 pF. When a switch opens, its channel charge splits between its two sides by the impedance each side presents during the gate's fall, so the stiff VCAL line took more of M3's charge than a bitline takes of M1's. The calibration then removed a smaller pedestal than acquisition saw. Each probe now takes VCAL through its own 1.96 kohm on 102 fF (RC and CC), which presents M3 with about the impedance that M1 sees on a bitline.
+
+A second, smaller difference came from the lift of C1. Its NAND took TRACKB and CALB on different inputs, so LIFT rose at different times in tracking and in calibration. Swapping the two inputs reversed the sign of the remaining difference. LIFT is now timed from PHI1H and RUNL, the same edge in both modes.
+
+We compared the two paths in a scratch deck of kaosa_core with one probe. The same source drove the probed node and VCAL, and each level was held 20 cycles in calibration and then 12 in tracking. The table gives the settled reading in tracking minus that in calibration, in millivolts at the input (about 6.9 uV of IOUT a millivolt at typical and 7.3 at fast_hot). A positive figure means that the tracked node reads low.
+
+| Circuit (schematic, scratch runs) | Probed node | 0 V | 0.1 V | 0.5 V | 1.0 V | 2.0 V |
+|---|---|---|---|---|---|---|
+| M3 on VCAL, typical | 1 kohm, 100 fF | 8.8 | 8.5 | 6.0 | 3.8 | -0.5 |
+| M3 on VCAL, fast_hot | 1 kohm, 100 fF | 12.1 | 11.6 | 9.7 | 6.0 | 1.0 |
+| local 1 kohm and 100 fF, lift from TRACKB and CALB, typical | 1 kohm, 100 fF | 1.9 | 1.8 | 0.6 | -0.9 | -2.6 |
+| same, NAND inputs swapped, typical | 1 kohm, 100 fF | -1.9 | -1.6 | -1.1 | -0.8 | 2.3 |
+| present circuit, typical | 1 kohm, 100 fF | -0.3 | 0.0 | 0.5 | -0.2 | 0.5 |
+| present circuit, fast_hot | 1 kohm, 100 fF | -0.3 | -0.4 | -0.4 | 0.0 | -0.1 |
+| present circuit, typical | 100 ohm, 20 fF | -3.4 | -3.0 | -2.2 | -1.2 | -0.4 |
+| present circuit, typical | 2 kohm, 30 fF | 14.4 | 13.9 | 12.0 | 8.5 | 4.0 |
+
+The calibration therefore matches nodes like a bitline. A stiffly driven node reads up to 3.4 mV high at 0 V, and a small node behind a weak driver up to 14 mV low. The error is the probed node's own, so it cannot be calibrated away from VCAL, and the probes on SE and the ROM clock, which are driven by gates, carry part of it.
+
+| Figure (dc bench, schematic, signoff sim) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| dc_error_mv, worst of four probes | 2.25 mV | 2.12 mV | 2.57 mV |
+| same before the change | 8.57 mV | 3.74 mV | 15.9 mV |
+| cubic fit residual, four probes | 1.49 to 1.55 mV rms | 0.75 to 0.94 mV rms | 0.55 to 0.67 mV rms |
+| r at 0 V, four probes | 0.583 to 0.586 | 0.564 to 0.572 | 0.605 to 0.609 |
+
+The load on the probed node is unchanged, and the load bench gives 4.17% on the bitline, 5.31 fF on SE and 8.31 fF on the clock at slow_cold. The hold bench gives a held floor of 131 mV at fast_hot (signoff sim runs, schematic).
 
 ### Drain steering
 
@@ -154,6 +186,7 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - In the whole circuit (make check, schematic) the calibrations measured r of 0.67 to 0.75 at some levels, against 0.57 to 0.62 for the core alone in the dc bench, so 14-cycle holds were refused on probe 1 at typical, on probes 1 and 2 at slow_cold and on probes 0 and 1 at fast_hot. At fast_hot the 2.1 V level of probe 2 and the 0 V level in the dc bench did not settle at all (ratio just above 1). The SE and clock probes, whose nodes sit at 0 V for half the period, gave currents up to 50 uV of IOUT past the end of the calibrated span, beyond its 5 mV margin, and were refused. With no rebuilt clock no waveform is judged, so bitline_error and se_rise_excess are not measured yet. We have not yet separated how much of the scatter in r is numerical (reltol 1e-3 on IOUT) and how much is coupling from the ROM's activity into the hold nodes. In mismatch sample 3 at typical only the SE probe was refused, and the chain worked end to end: the bitline was rebuilt to 7.15 mV rms and the reference bitline to 7.43 mV rms over 100 samples each, and the rebuilt clock's fall came 16 ps early (whole bench, schematic). This is the first recorded attempt on the function rows.
 
 - The dc bench on the core with the lift, the drain steering and the beat flip-flop, read in the transfer phase, calibrated from 9-cycle holds and run at trap with reltol 1e-4 and trtol 1, gave a worst DC error of 8.57 mV at typical, 3.74 mV at slow_cold and 15.9 mV at fast_hot (make check in a clean clone, schematic). The cubic leaves 1.6 to 1.8 mV rms at typical, 1.0 mV at slow_cold and 0.6 mV at fast_hot, and the four probes' r lie within 0.005 of each other at every corner. Every probe errs alike, by -0.4 to -3 mV at 2.0 V and -8.5 mV (typical) to -15.9 mV (fast_hot) at 0.1 V. The calibration charges C1 through M3 from VCAL, which the bench drives through 1 kohm onto 1 pF, while the probe tracks its node through M1 onto 100 fF behind 1 kohm. The channel charge of a switch splits towards the side with the lower impedance, and it grows as the level falls, so the pedestal that calibration removes is not the one that acquisition sees. This is the second recorded attempt on the dc_error row.
+- The cause was confirmed in a scratch deck that drove the probed node and VCAL from one source (see Calibration source). With equal source impedances the two paths agreed within 2.6 mV, and the rest followed the lift's timing. Each probe's M3 now takes VCAL through 1.96 kohm on 102 fF, and the lift is timed from PHI1H. The dc bench then gave 2.25 mV at typical, 2.12 mV at slow_cold and 2.57 mV at fast_hot (signoff sim, schematic), which meets the 10 mV row at every corner. This is the third recorded attempt on the dc_error row.
 
 - One whole run at typical was made outside CI at the configuration's setting (trap, reltol 1e-4, trtol 1, with KLU), from the committed deck with only its .option line changed (scratch run, schematic, 6.26 CPU seconds a cycle, 82 CPU minutes). Every calibration was accepted, with cubic residuals of 1.4 to 1.6 mV rms and r from 0.580 to 0.584 at 0 V on all four probes. The SE and clock probes then refused their data, because their nodes held at 0 V read beyond the calibrated 0 V end by 37 and 56 uV of IOUT at the first refused sample, that is 5.4 and 8.1 mV below 0 V against a margin of 5 mV. This is the pedestal mismatch that the dc bench shows as errors growing towards 0 V. function_failures was 2 (the two refused probes), with 0 of 791 ROM reads wrong and 0 of 4 beat periods failed. As a diagnostic only, the same readings with the margin widened to 20 mV in a scratch copy of the post rebuilt the bitline to 1.33 mV rms and the reference bitline to 1.74 mV rms, put the SE crossings within 11 ps and the clock's fall within 3 ps, and gave an SE rise excess of 98 ps. The library keeps its 5 mV margin, since the currents beyond it are a real error of the probe. This is the second recorded attempt on the function rows.
 
