@@ -1,4 +1,5 @@
 .subckt kaosa_probe IN VCAL ISUM HOLD2 PHI1T PHI1C LIFT PHI2 RUNB TOSUM TODUMP VDDH VSS
++ side=7
 
 * TRACK, CALIBRATION AND TRANSFER SWITCHES
 * M1, M3 and M2 share one diffusion on HOLD1, so each carries a third of it.
@@ -9,11 +10,12 @@ XM3 VCALP PHI1C HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0
 XM2 HOLD2 PHI2 HOLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.08 pd=2.04 ps=0.39
 
 * CALIBRATION SOURCE
-* M3 sees VCAL through 2 kohm on 100 fF, as M1 sees a bitline. The channel charge
-* of a switch that opens splits by the impedance on either side, so a stiff VCAL left
-* the calibrated pedestal 9 mV (typical) to 12 mV (fast_hot) from the tracked one at 0 V.
+* M3 sees VCAL through 2 kohm on a MIM of the given side, 100 fF at 7 um, as M1 sees a
+* bitline. The channel charge of a switch that opens splits by the impedance on either
+* side, so a stiff VCAL left the calibrated pedestal 9 mV (typical) to 12 mV (fast_hot)
+* from the tracked one at 0 V.
 XRC VCAL VCALP VSS sky130_fd_pr__res_high_po_0p35 l=1
-XCC VCALP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCC VCALP VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
 * HOLD CAPACITORS
 * smallest MIM that capm.1 allows, for the least load on the probed node

@@ -121,6 +121,18 @@ stands in signoff/pending.
        extracted, and the whole and load benches then take the extracted
        netlists.
      - not yet covered: core_layout and bitline_layout in signoff/pending.
+   * - S3
+     - M3 opens onto the stiff VCAL line and M1 onto the probed node, so
+       their channel charge splits differently and calibration removes the
+       wrong pedestal (8.6 mV DC error at typical and 15.9 mV at fast_hot,
+       growing towards 0 V). SE and the ROM clock, small nodes driven by
+       gates, read 5 to 12 mV low against a bitline-like calibration.
+     - high
+     - Each probe takes VCAL through 2 kohm on its own MIM, 100 fF for the
+       bitline probes and 45 fF for the SE and clock probes, and the lift
+       of C1 is timed from the same edge in tracking and calibration.
+     - dc bench at every corner (row dc_error), whole bench (SE and clock
+       probes within the calibrated span).
    * - L1
      - The pedestal of M1 and M3 takes HOLD1 below ground at 0 V input, and
        M2's own opening takes HOLD2 lower. Switches at 0 V then conduct from
@@ -130,9 +142,9 @@ stands in signoff/pending.
      - The bottom plate of C1 is lifted to 0.3 VDD once M1 or M3 opens and
        pulled to VSS while the probe tracks. M1 and M3 stay exact replicas.
        HOLD1 still dips below ground for about 0.2 ns after M1 opens.
-     - hold bench at every corner, project row hold_floor. The 2 mV target
-       for the cubic residual is not met (1.0 to 1.8 mV at slow_cold and
-       typical, dc bench), and the edge dip is not covered.
+     - hold bench at every corner, project row hold_floor, and the dc bench,
+       whose cubic residual is 1.49 to 1.55 mV rms at typical. The edge dip
+       is not covered.
    * - L2
      - The last reading of each level is taken in the next track phase,
        after the next level has reached C1.
@@ -145,12 +157,11 @@ stands in signoff/pending.
      - The decks ran at reltol 1e-3, where held levels alternate by
        +-0.1 mV of IOUT from cycle to cycle.
      - high
-     - The configuration sets trap integration at reltol 1e-4 with trtol 1.
-       The whole deck keeps reltol 1e-3 for CPU time.
+     - The configuration sets trap integration at reltol 1e-4 with trtol 1,
+       and every deck, the whole deck included, runs at it.
      - the convergence check in doc/design_notes.md. The setting agrees with
        the tight reference within 0.66 mV at typical. fast_hot has no
-       converged reference yet, and the whole deck's setting is 10.5 mV
-       off, so the finding is not yet covered.
+       converged reference yet, so the finding is not yet covered there.
    * - L4
      - A running, deselected probe empties its M4 source node into ISUM, and
        selecting a probe kicks its HOLD2 by 0.6 V.
@@ -181,5 +192,6 @@ stands in signoff/pending.
      - high
      - r(V) is fitted over the whole sweep, so levels are held 9 cycles, and
        the selection preset is 4 cycles. The run is 784 cycles.
-     - whole.cpu_s_per_cycle and the CI wall time. At reltol 1e-4 the run
-       costs about 90 CPU minutes against 20, so it is not yet covered.
+     - whole.cpu_s_per_cycle and the CI wall time. At the configuration's
+       setting with KLU the run costs 3.8 CPU seconds a cycle, about 50 CPU
+       minutes against 20, so it is not yet covered.

@@ -53,10 +53,14 @@ foreach k {0 1 2 3} {
 puts $deck "\n* CALIBRATION LEVEL THROUGH 1 KOHM"
 puts $deck [wrap "Vvcal vcalsrc 0 [pwl $high $vcal]"]
 puts $deck "Rvcal vcalsrc vcal 1k\nCvcal vcal 0 1p"
-puts $deck "\n* PROBED NODES\n* DC levels behind 1 kohm on 100 fF, like a bitline"
+puts $deck "\n* PROBED NODES\n* DC levels behind 1 kohm on 100 fF, like a bitline, for the bitline probes, and behind\n* 2 kohm on 45 fF for the SE and clock probes, which sit on small nodes driven by gates"
 foreach k {0 1 2 3} {
     puts $deck [wrap "Vin$k in${k}src 0 [pwl $high [lindex $inputs $k]]"]
-    puts $deck "Rin$k in${k}src p$k 1k\nCin$k p$k 0 100f"
+    if {$k < 2} {
+        puts $deck "Rin$k in${k}src p$k 1k\nCin$k p$k 0 100f"
+    } else {
+        puts $deck "Rin$k in${k}src p$k 2k\nCin$k p$k 0 45f"
+    }
 }
 puts $deck [string map [list STOP [ns $stop]] {
 XDUT p0 p1 p2 p3 clks run0 run1 run2 run3 run0 run1 run2 run3 calm0 calm1 calm2 calm3 vcal iout beat vdd vddh 0 kaosa_core

@@ -20,27 +20,28 @@ A probe tracks its node on C1 during phase 1 and shares the charge with C2 in ph
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The table comes from one `make check` run in a clean clone on 2026-12-24 (`signoff run signoff/kaosa.toml`, benches named in the second column), except the hold, beat and isolate rows, which come from `signoff sim` runs of those benches at each corner on the same circuit. No figure comes from the extracted layout or the model, which are not built. The full list of what is open is signoff/pending, which CI prints.
+Every figure below is from the schematic (no layout is drawn yet). The figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-24), one bench at one corner, except the leak, power, sat, logic and gm rows, which come from the `make check` run in a clean clone of an earlier revision of the same day, before the lift timing and the calibration source were changed, and were not run again outside CI. No figure comes from the extracted layout or the model, which are not built. The whole bench has not been run at slow_cold or in the mismatch samples on this circuit outside CI. The full list of what is open is signoff/pending, which CI prints.
 
 | Row | Bench | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | met (schematic) |
-| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | met (schematic) |
-| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.27 fF | 6.27 fF | met (schematic) |
+| whole circuit, function failures | whole | 0 | 0 of 800 checks | | | met at typical |
+| bitline error, rms | whole | 15 mV (typical), 30 mV | 1.76 mV | | | met at typical |
+| SE rise time excess | whole | 300 ps | 102.5 ps | | | met at typical |
+| calibrated DC error | dc | 10 mV | 2.78 mV | 2.34 mV | 2.73 mV | met |
+| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | met |
+| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | met |
+| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.30 fF | 6.27 fF | met |
 | leakage into a probed node | leak | 1 nA | | | 0.135 nA | met (DC sweep; the transient is open) |
 | rail power, one probe at 0.1 V | power | 15 mW | 4.92 mW | | | met |
 | saturation margin, M4 and select mirror | sat | 100 mV min | | 755 mV | 687 mV | met (project row) |
 | control register bench, reset test | logic | 0 | 0 of 8453, 0 unknown | | | met |
 | gm spread, sigma of 20 samples | gm | 3% | 0.77% | | | stretch, met |
-| calibrated DC error | dc | 10 mV | 8.57 mV | 3.74 mV | 15.9 mV | open at fast_hot |
-| hold nodes above ground, 0 V input | hold | 50 mV min | 150 mV | 177 mV | 114 mV | met (project row) |
+| hold nodes above ground, 0 V input | hold | 50 mV min | 150 mV | 177 mV | 131 mV | met (project row) |
 | beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | met (project row) |
-| r, clock probe running against idle | isolate | 0.005 | 0.0043 | 0.0061 | 0.0094 | open (project row) |
-| settled IOUT, clock probe running against idle | isolate | 2 uV | 5.8 uV | 7.5 uV | 9.4 uV | open (project row) |
-| whole circuit, function failures | whole | 0 | 4 | 4 | 4 | open |
-| bitline error, SE rise excess | whole | 15 or 30 mV, 300 ps | not measured | not measured | not measured | open |
+| r, clock probe running against idle | isolate | 0.005 | 0.0036 | 0.0027 | 0.0129 | open (project row) |
+| settled IOUT, clock probe running against idle | isolate | 2 uV | 4.6 uV | 3.9 uV | 9.3 uV | open (project row) |
 
-The dc bench runs at trap integration with reltol 1e-4 and trtol 1, the setting that the convergence check in doc/design_notes.md accepts at typical. The whole deck runs at reltol 1e-3, because reltol 1e-4 costs about 90 CPU minutes a run. At reltol 1e-3 the readings scatter so much that every probe's calibration is refused at 2.1 V at every corner and in every mismatch sample, so no waveform is rebuilt in CI. All 791 ROM reads are correct and every beat period holds one BEAT in every whole run. One whole run at typical at reltol 1e-4, outside CI, accepted every calibration and gave 2 function failures, the SE and clock probes, whose nodes at 0 V read 5.4 and 8.1 mV below the calibrated span (scratch run, schematic, 82 CPU minutes). The CI run took 4478 s of wall time on 8 cores, with the whole run at 3.97 CPU seconds a cycle over 784 cycles.
+The load figures at typical and fast_hot, the hold figures at typical and slow_cold and the beat figures are from before the calibration source was changed, which does not touch the probed nodes. Every deck runs at trap integration with reltol 1e-4 and trtol 1, the setting that the convergence check in doc/design_notes.md accepts at typical, with the KLU solver. The whole run costs 3.82 CPU seconds a cycle over 784 cycles at typical, about 50 CPU minutes, and every calibration is accepted. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of that run against their nodes (plotted by benches/whole/plot.tcl). .ci/run prints its own wall time.
 
 ## Use
 
@@ -49,7 +50,7 @@ On a fresh machine, from the project's root:
     make demo     # rebuilds BL and SE at the typical corner, writes doc/rebuilt_typical.png
     make check    # the tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command, and CI runs it through `.ci/run`. It needs the sign-off command `signoff`, which is installed on these machines, with ngspice 45, Icarus Verilog 13, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason. `make demo` also needs gnuplot (Debian's gnuplot-nox). At present the whole deck refuses every calibration at its reltol of 1e-3 (see Results), so `make demo` stops without a plot.
+`make check` is the test command, and CI runs it through `.ci/run`. It needs the sign-off command `signoff`, which is installed on these machines, with ngspice 45, Icarus Verilog 13, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason. `make demo` installs gnuplot (Debian's gnuplot-nox) if it is missing, and runs the whole bench at typical alone, about 50 CPU minutes.
 
 | Folder | Contents |
 |---|---|

@@ -11,7 +11,7 @@ The core (cells/kaosa_core.spice) contains four probes, the phase generator with
 | M1 track switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | probed node to HOLD1 |
 | M3 calibration switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | VCALP to HOLD1 |
 | RC calibration source | res_high_po_0p35 | L 1 um, 1.96 kohm | VCAL to VCALP |
-| CC calibration source | cap_mim_m3_1 | 7 x 7 um, 102 fF | VCALP |
+| CC calibration source | cap_mim_m3_1 | 7 x 7 um, 102 fF (bitline probes), 4.65 x 4.65 um, about 45 fF (SE and clock probes) | VCALP |
 | M2 transfer switch | nfet_g5v0d10v5 | W 0.42 L 0.5 | HOLD1 to HOLD2 |
 | C1 | cap_mim_m3_1 | 1 x 1 um | HOLD1 to LIFT |
 | C2 | cap_mim_m3_1 | 1 x 1 um | HOLD2 |
@@ -70,12 +70,30 @@ We compared the two paths in a scratch deck of kaosa_core with one probe. The sa
 
 The calibration therefore matches nodes like a bitline. A stiffly driven node reads up to 3.4 mV high at 0 V, and a small node behind a weak driver up to 14 mV low. The error is the probed node's own, so it cannot be calibrated away from VCAL, and the probes on SE and the ROM clock, which are driven by gates, carry part of it.
 
+SE and the ROM clock are not like a bitline. The first whole run with this change accepted every calibration, but the SE and clock probes refused their data, because their nodes read low against the calibration at both ends of the swing (whole bench, typical, signoff sim, schematic).
+
+| Reading in acquisition against the calibrated cubic | 0 V | 1.8 V |
+|---|---|---|
+| SE probe | 8.4 mV low | 12.2 mV low |
+| clock probe | 5.2 mV low | 9.1 mV low |
+
+A scratch deck of kaosa_core with rom_column, its clock held low, reproduced the SE figure (64 uV of IOUT at 0 V, about 9.4 mV), while a node of 250 ohm on 30 fF from an ideal source read within 0.5 mV. The two nodes are small and driven by gates, and at the instant M1 opens they take less of its channel charge than a bitline does. We therefore gave the SE and clock probes a smaller calibration capacitor. The figures below are in uV of IOUT at 0 V, tracked minus calibrated, on the static rom_column's nodes (scratch runs, typical, schematic).
+
+| Calibration capacitor | SE node | CLKI node |
+|---|---|---|
+| 102 fF (7 um) | +64.7 | +44.8 |
+| about 45 fF (4.65 um) | +11.1 | -11.6 |
+| about 30 fF (3.8 um) | -28.0 | -50.8 |
+
+The SE and clock probes now use the 4.65 um capacitor, which leaves them within 1.7 mV at 0 V. This value was set against the nodes of this ROM column at typical, so a probe on another node needs its own check. In the dc bench the SE and clock probes now track nodes of 2 kohm on 45 fF in place of 1 kohm on 100 fF.
+
 | Figure (dc bench, schematic, signoff sim) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| dc_error_mv, worst of four probes | 2.25 mV | 2.12 mV | 2.57 mV |
-| same before the change | 8.57 mV | 3.74 mV | 15.9 mV |
-| cubic fit residual, four probes | 1.49 to 1.55 mV rms | 0.75 to 0.94 mV rms | 0.55 to 0.67 mV rms |
-| r at 0 V, four probes | 0.583 to 0.586 | 0.564 to 0.572 | 0.605 to 0.609 |
+| dc_error_mv, worst of four probes, present circuit | 2.78 mV | 2.34 mV | 2.73 mV |
+| cubic fit residual, four probes, present circuit | 1.48 to 1.59 mV rms | 0.70 to 0.95 mV rms | 0.57 to 0.67 mV rms |
+| dc_error_mv, every probe with the 102 fF source | 2.25 mV | 2.12 mV | 2.57 mV |
+| r at 0 V, four probes, same | 0.583 to 0.586 | 0.564 to 0.572 | 0.605 to 0.609 |
+| dc_error_mv, M3 on the VCAL line | 8.57 mV | 3.74 mV | 15.9 mV |
 
 The load on the probed node is unchanged, and the load bench gives 4.17% on the bitline, 5.31 fF on SE and 8.31 fF on the clock at slow_cold. The hold bench gives a held floor of 131 mV at fast_hot (signoff sim runs, schematic).
 
@@ -145,7 +163,7 @@ We chose the integration method and tolerances with a scratch deck of the core i
 
 At fast_hot the reference run was not made, and against gear, reltol 1e-4, chgtol 1e-17 it gave 5.0 mV for gear at reltol 1e-4 and 1.2 mV for trap at reltol 1e-4 with trtol 1, so fast_hot has no converged reference yet. The configuration therefore uses trap at reltol 1e-4 with trtol 1, the only setting that passes the 1 mV criterion, at typical. Its check at fast_hot is still open. The tight trtol keeps the truncation error of the switch edges small, which reltol alone does not.
 
-ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). The whole circuit at reltol 1e-4 costs about 7 CPU seconds a cycle, or 90 CPU minutes a run, against 20 minutes that the review set. The whole deck therefore keeps reltol 1e-3 (with the trtol of 1 that ngspice imposes), which is the setting that the table puts 10 mV from the reference. One whole run at typical with reltol 1e-4 was made outside CI (see the design failures).
+ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). Since the trtol of 1 is also the setting that passes the check, it costs the whole deck nothing more. The whole deck first kept reltol 1e-3 for CPU time, which the table puts 10 mV from the reference, and refused every calibration there. It now runs at the configuration's setting with the KLU solver, at 3.81 CPU seconds a cycle at typical and 3.71 at fast_hot over 784 cycles, about 50 CPU minutes a run (signoff sim, schematic). That is still more than the 20 minutes that the review set. A 40-cycle piece of the deck took 37,219 time points (10,235 of them rejected) and 4.8 Newton iterations per accepted point, and 70% of its time went to loading the device models, about 620 transistors. With the ROM clock held low the same piece took 27% less (scratch runs, typical).
 
 ## Run length
 
@@ -186,16 +204,17 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - In the whole circuit (make check, schematic) the calibrations measured r of 0.67 to 0.75 at some levels, against 0.57 to 0.62 for the core alone in the dc bench, so 14-cycle holds were refused on probe 1 at typical, on probes 1 and 2 at slow_cold and on probes 0 and 1 at fast_hot. At fast_hot the 2.1 V level of probe 2 and the 0 V level in the dc bench did not settle at all (ratio just above 1). The SE and clock probes, whose nodes sit at 0 V for half the period, gave currents up to 50 uV of IOUT past the end of the calibrated span, beyond its 5 mV margin, and were refused. With no rebuilt clock no waveform is judged, so bitline_error and se_rise_excess are not measured yet. We have not yet separated how much of the scatter in r is numerical (reltol 1e-3 on IOUT) and how much is coupling from the ROM's activity into the hold nodes. In mismatch sample 3 at typical only the SE probe was refused, and the chain worked end to end: the bitline was rebuilt to 7.15 mV rms and the reference bitline to 7.43 mV rms over 100 samples each, and the rebuilt clock's fall came 16 ps early (whole bench, schematic). This is the first recorded attempt on the function rows.
 
 - The dc bench on the core with the lift, the drain steering and the beat flip-flop, read in the transfer phase, calibrated from 9-cycle holds and run at trap with reltol 1e-4 and trtol 1, gave a worst DC error of 8.57 mV at typical, 3.74 mV at slow_cold and 15.9 mV at fast_hot (make check in a clean clone, schematic). The cubic leaves 1.6 to 1.8 mV rms at typical, 1.0 mV at slow_cold and 0.6 mV at fast_hot, and the four probes' r lie within 0.005 of each other at every corner. Every probe errs alike, by -0.4 to -3 mV at 2.0 V and -8.5 mV (typical) to -15.9 mV (fast_hot) at 0.1 V. The calibration charges C1 through M3 from VCAL, which the bench drives through 1 kohm onto 1 pF, while the probe tracks its node through M1 onto 100 fF behind 1 kohm. The channel charge of a switch splits towards the side with the lower impedance, and it grows as the level falls, so the pedestal that calibration removes is not the one that acquisition sees. This is the second recorded attempt on the dc_error row.
-- The cause was confirmed in a scratch deck that drove the probed node and VCAL from one source (see Calibration source). With equal source impedances the two paths agreed within 2.6 mV, and the rest followed the lift's timing. Each probe's M3 now takes VCAL through 1.96 kohm on 102 fF, and the lift is timed from PHI1H. The dc bench then gave 2.25 mV at typical, 2.12 mV at slow_cold and 2.57 mV at fast_hot (signoff sim, schematic), which meets the 10 mV row at every corner. This is the third recorded attempt on the dc_error row.
+- The cause was confirmed in a scratch deck that drove the probed node and VCAL from one source (see Calibration source). With equal source impedances the two paths agreed within 2.6 mV, and the rest followed the lift's timing. Each probe's M3 now takes VCAL through 1.96 kohm on 102 fF, and the lift is timed from PHI1H. The dc bench then gave 2.25 mV at typical, 2.12 mV at slow_cold and 2.57 mV at fast_hot, and 2.78, 2.34 and 2.73 mV once the SE and clock probes had their smaller source (signoff sim, schematic), which meets the 10 mV row at every corner. This is the third recorded attempt on the dc_error row.
 
 - One whole run at typical was made outside CI at the configuration's setting (trap, reltol 1e-4, trtol 1, with KLU), from the committed deck with only its .option line changed (scratch run, schematic, 6.26 CPU seconds a cycle, 82 CPU minutes). Every calibration was accepted, with cubic residuals of 1.4 to 1.6 mV rms and r from 0.580 to 0.584 at 0 V on all four probes. The SE and clock probes then refused their data, because their nodes held at 0 V read beyond the calibrated 0 V end by 37 and 56 uV of IOUT at the first refused sample, that is 5.4 and 8.1 mV below 0 V against a margin of 5 mV. This is the pedestal mismatch that the dc bench shows as errors growing towards 0 V. function_failures was 2 (the two refused probes), with 0 of 791 ROM reads wrong and 0 of 4 beat periods failed. As a diagnostic only, the same readings with the margin widened to 20 mV in a scratch copy of the post rebuilt the bitline to 1.33 mV rms and the reference bitline to 1.74 mV rms, put the SE crossings within 11 ps and the clock's fall within 3 ps, and gave an SE rise excess of 98 ps. The library keeps its 5 mV margin, since the currents beyond it are a real error of the probe. This is the second recorded attempt on the function rows.
 
+- With the calibration sources and the lift timed from PHI1H, the whole run at typical at the configuration's setting accepted every calibration (cubic residuals 1.40 to 1.63 mV rms) and refused no data. It read all 791 ROM reads correctly, held one BEAT in each of 4 beat periods, rebuilt the bitline to 1.76 mV rms and the reference bitline to 1.81 mV rms, put the SE crossings within 10 ps and the clock's fall within 2 ps, and gave an SE rise excess of 102.5 ps, so 0 failures of 800 checks (whole bench, signoff sim, schematic, 3.82 CPU seconds a cycle). This is the third recorded attempt on the function rows, and the first that meets them at typical. The same run with 102 fF sources on every probe still refused the SE and clock probes.
+
 ## Open items
 
-- The whole run takes 784 sampling cycles and costs 3.97 CPU seconds a cycle at reltol 1e-3 (make check, typical) and about 7 at reltol 1e-4, where its calibrations would hold. The control register's XSPICE devices make ngspice tighten trtol to 1 for the whole netlist, which costs about half of that. The 20 CPU minutes of the review are not met.
-- At reltol 1e-3 the whole run refuses every calibration. A whole deck that calibrates at reltol 1e-4 within CI's time needs a cheaper control register in simulation or far fewer cycles.
-- The dc errors grow towards 0 V alike on every probe (8.57 mV at typical, 15.9 mV at fast_hot), which points at the calibration switch M3 seeing the low-impedance VCAL while M1 sees the probed node, so their pedestals differ.
-- The cubic fit leaves 1.0 to 1.8 mV rms in the dc bench at slow_cold and typical with the readings in the transfer phase, but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section, a different deck at a 20 ps step, so the 2 mV target is met only in the dc bench and its cause there is not settled.
+- The whole run takes 784 sampling cycles and costs about 50 CPU minutes at the configuration's setting, against the 20 of the review.
+- The cubic fit leaves 0.6 to 1.6 mV rms in the dc bench, but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section, a different deck at a 20 ps step, so the 2 mV target is met only in the dc bench and its cause there is not settled.
+- The pedestal of a probe depends on its node's impedance at the instant M1 opens, so the calibration source of each probe is matched to one kind of node. A node unlike the bitline or the ROM column's SE and clock carries an offset of its own (see Calibration source).
 - The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
 - The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
 - hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
