@@ -42,7 +42,7 @@ check: test
 demo: rtl
 	@command -v gnuplot >/dev/null || { echo "demo: installing gnuplot-nox"; \
 		apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
-	@echo "demo: simulating the whole circuit at the typical corner, about 90 CPU minutes"
+	@echo "demo: simulating the whole circuit at the typical corner, about 50 CPU minutes"
 	signoff sim signoff/kaosa.toml whole --corner typical --samples 0 --out build/signoff/demo
 	@echo "demo: plotting the rebuilt bitline and sense enable"
 	tclsh benches/whole/plot.tcl build/signoff/demo/spec/whole/typical doc/rebuilt_typical.png

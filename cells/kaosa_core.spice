@@ -20,7 +20,7 @@ XP1 PROBE1 VCAL ISUM HOLD1 PHI1T1 PHI1C1 LIFT1 PHI2P1 RUNB1 TOSUM1 TODUMP1
 + VDDH VSS kaosa_probe
 * SE and the ROM clock are small nodes driven by gates. A 45 fF calibration source
 * (side 4.65 um) matches them at 0 V within 1.7 mV, where the bitline's 100 fF left
-* them 6 to 9 mV low.
+* them 5 to 9 mV low.
 XP2 PROBE2 VCAL ISUM HOLD2 PHI1T2 PHI1C2 LIFT2 PHI2P2 RUNB2 TOSUM2 TODUMP2
 + VDDH VSS kaosa_probe side=4.65
 XP3 PROBE3 VCAL ISUM HOLD3 PHI1T3 PHI1C3 LIFT3 PHI2P3 RUNB3 TOSUM3 TODUMP3
