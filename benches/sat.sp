@@ -16,9 +16,9 @@ Ron3 on calm 1k
 Roff off 0 1k
 
 * CALIBRATION LEVELS
-* 0 to 2.1 V in eight steps of six cycles, through 1 kohm
-Vcal vcalsrc 0 pwl(0 0 60.5n 0 60.6n 0.3 121.1n 0.3 121.2n 0.6 181.7n 0.6 181.8n 0.9
-+ 242.3n 0.9 242.4n 1.2 302.9n 1.2 303n 1.5 363.5n 1.5 363.6n 1.8 424.1n 1.8 424.2n 2.1)
+* the eight calibration levels, -0.1 to 2.1 V, in steps of six cycles, through 1 kohm
+Vcal vcalsrc 0 pwl(0 -0.1 60.5n -0.1 60.6n 0.214 121.1n 0.214 121.2n 0.529 181.7n 0.529 181.8n 0.843
++ 242.3n 0.843 242.4n 1.157 302.9n 1.157 303n 1.471 363.5n 1.471 363.6n 1.786 424.1n 1.786 424.2n 2.1)
 Rcal vcalsrc vcal 1k
 Cp0 p0 0 100f
 Rp0 p0 0 1k

@@ -39,10 +39,12 @@ stands in signoff/pending.
      - A cubic over 0.1 to 2.0 V clamps the sample before each rising edge of
        SE and CLK and leaves the first high sample 130 mV off.
      - high
-     - VCAL sweeps 0 to 2.1 V and a current outside the span is refused.
-       Currents up to 5 mV past an end of the span are inverted on the cubic
-       itself, because the fit's residual puts a node held at 0 V there.
-     - tests/tcl/reconstruct.test (square wave, out-of-span current refused).
+     - VCAL sweeps -0.1 to 2.1 V (see S4) and a current outside the span
+       is refused. Currents up to 5 mV past an end of the span are inverted
+       on the cubic itself, because the fit's residual puts a node held at
+       an end there.
+     - tests/tcl/reconstruct.test (square wave, out-of-span current
+       refused), whole bench at every corner and mismatch sample.
    * - R4
      - The sampling instant and the track lag move with the level, 13 to
        17 mV rms on a bitline falling at 2 mV/ps.
@@ -133,6 +135,19 @@ stands in signoff/pending.
        of C1 is timed from the same edge in tracking and calibration.
      - dc bench at every corner (row dc_error), whole bench (SE and clock
        probes within the calibrated span).
+   * - S4
+     - SE and the ROM clock dip below ground just before they rise, through
+       the Miller coupling of their drivers: SE by 41 mV at typical, 105 mV
+       at slow_cold and 52 mV in mismatch sample 4, CLKI by 43 to 59 mV
+       (whole bench, schematic). The probe samples the dip, and a
+       calibration from 0 V refused those samples of the SE probe at
+       slow_cold and in mismatch sample 4.
+     - high
+     - The eight calibration levels run evenly from -0.1 V to 2.1 V, so the
+       dip lies inside the calibrated span. The saturation row is taken over
+       the same levels.
+     - whole bench at every corner and mismatch sample (function,
+       function_checks_full), sat bench.
    * - L1
      - The pedestal of M1 and M3 takes HOLD1 below ground at 0 V input, and
        M2's own opening takes HOLD2 lower. Switches at 0 V then conduct from

@@ -3,7 +3,10 @@ namespace eval whole {
     variable ts 10.1e-9          ;# sampling clock
     variable delay 0.5e-9        ;# first rise of the sampling clock
     variable rows {1 0 0 1 0 1 1 0}
-    variable levels {2.1 1.8 1.5 1.2 0.9 0.6 0.3 0.0}
+    # Eight even levels from -0.1 V to 2.1 V. The top covers 120 mV over the highest VDD,
+    # and the bottom covers the dip of SE and the ROM clock below ground just before they
+    # rise (105 mV at slow_cold), which the probe samples and must not find out of span.
+    variable levels {2.1 1.786 1.471 1.157 0.843 0.529 0.214 -0.1}
     variable preset 4            ;# VCAL at VDD while the converter's rail comes up with RUN
     variable hold 9              ;# two dropped, seven fitted with r(V) over the whole sweep
     variable vdd_hold {0 10 1 10 2 3 3 3} ;# cycles at VDD after the sweep, by probe

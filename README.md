@@ -20,28 +20,28 @@ A probe tracks its node on C1 during phase 1 and shares the charge with C2 in ph
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-24), one bench at one corner, except the leak, power, sat, logic and gm rows, which come from the `make check` run in a clean clone of an earlier revision of the same day, before the lift timing and the calibration source were changed, and were not run again outside CI. No figure comes from the extracted layout or the model, which are not built. The whole bench has not been run at slow_cold or in the mismatch samples on this circuit outside CI. The full list of what is open is signoff/pending, which CI prints.
+Every figure below is from the schematic (no layout is drawn yet). The figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-24), except the load, hold, beat and isolate figures, which come from `signoff sim` runs of an earlier revision of the same day, before the calibration levels were moved to -0.1 to 2.1 V, which does not touch those benches. The whole bench ran at the three corners and in the five mismatch samples at typical; the mismatch column gives the range over the samples. No figure comes from the extracted layout or the model, which are not built. The full list of what is open is signoff/pending, which CI prints.
 
-| Row | Bench | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| whole circuit, function failures | whole | 0 | 0 of 800 checks | | | met at typical |
-| bitline error, rms | whole | 15 mV (typical), 30 mV | 1.76 mV | | | met at typical |
-| SE rise time excess | whole | 300 ps | 102.5 ps | | | met at typical |
-| calibrated DC error | dc | 10 mV | 2.78 mV | 2.34 mV | 2.73 mV | met |
-| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | met |
-| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | met |
-| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.30 fF | 6.27 fF | met |
-| leakage into a probed node | leak | 1 nA | | | 0.135 nA | met (DC sweep; the transient is open) |
-| rail power, one probe at 0.1 V | power | 15 mW | 4.92 mW | | | met |
-| saturation margin, M4 and select mirror | sat | 100 mV min | | 755 mV | 687 mV | met (project row) |
-| control register bench, reset test | logic | 0 | 0 of 8453, 0 unknown | | | met |
-| gm spread, sigma of 20 samples | gm | 3% | 0.77% | | | stretch, met |
-| hold nodes above ground, 0 V input | hold | 50 mV min | 150 mV | 177 mV | 131 mV | met (project row) |
-| beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | met (project row) |
-| r, clock probe running against idle | isolate | 0.005 | 0.0036 | 0.0027 | 0.0129 | open (project row) |
-| settled IOUT, clock probe running against idle | isolate | 2 uV | 4.6 uV | 3.9 uV | 9.3 uV | open (project row) |
+| Row | Bench | Limit | typical | slow_cold | fast_hot | mismatch, 5 samples | Status |
+|---|---|---|---|---|---|---|---|
+| whole circuit, function failures | whole | 0 | 0 of 800 checks | 0 of 800 | 0 of 800 | 0 of 800 in each | met |
+| bitline error, rms | whole | 15 mV (typical), 30 mV | 1.91 mV | 1.66 mV | 4.17 mV | 1.78 to 2.32 mV | met |
+| SE rise time excess | whole | 300 ps | 102.4 ps | 111.3 ps | 106.9 ps | 64 to 113 ps | met |
+| calibrated DC error | dc | 10 mV | 2.90 mV | 2.62 mV | 2.45 mV | | met |
+| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | | met |
+| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | | met |
+| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.30 fF | 6.27 fF | | met |
+| leakage into a probed node | leak | 1 nA | | | 0.135 nA | | met (DC sweep; the transient is open) |
+| rail power, one probe at 0.1 V | power | 15 mW | 4.93 mW | | | | met |
+| saturation margin, M4 and select mirror | sat | 100 mV min | | 725 mV | 640 mV | | met (project row) |
+| control register bench, reset test | logic | 0 | 0 of 8453, 0 unknown | | | | met |
+| gm spread, sigma of 20 samples | gm | 3% | 0.80% | | | | stretch, met |
+| hold nodes above ground, 0 V input | hold | 50 mV min | 150 mV | 177 mV | 131 mV | | met (project row) |
+| beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | | met (project row) |
+| r, clock probe running against idle | isolate | 0.005 | 0.0036 | 0.0027 | 0.0129 | | open (project row) |
+| settled IOUT, clock probe running against idle | isolate | 2 uV | 4.6 uV | 3.9 uV | 9.3 uV | | open (project row) |
 
-The load figures at typical and fast_hot, the hold figures at typical and slow_cold and the beat figures are from before the calibration source was changed, which does not touch the probed nodes. Every deck runs at trap integration with reltol 1e-4 and trtol 1, the setting that the convergence check in doc/design_notes.md accepts at typical, with the KLU solver. The whole run costs 3.82 CPU seconds a cycle over 784 cycles at typical, about 50 CPU minutes, and every calibration is accepted. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of that run against their nodes (plotted by benches/whole/plot.tcl). .ci/run prints its own wall time.
+The calibration levels run from -0.1 V to 2.1 V, because SE and the ROM clock dip up to 105 mV below ground just before they rise (doc/design_notes.md), so the VCAL source must reach -0.1 V. Every deck runs at trap integration with reltol 1e-4 and trtol 1, the setting that the convergence check in doc/design_notes.md accepts at typical, with the KLU solver. The whole run costs 3.8 CPU seconds a cycle over 784 cycles alone, about 50 CPU minutes, and 5.2 to 5.5 seconds a cycle when eight runs share the 8 cores, so CI takes about 88 minutes of wall time, over the 60 allowed (cpu_budget in signoff/pending). Every calibration is accepted. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of the whole run at typical in the table against their nodes (plotted by benches/whole/plot.tcl). .ci/run prints its own wall time.
 
 ## Use
 

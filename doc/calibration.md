@@ -31,7 +31,7 @@ A refused calibration or reconstruction is a Tcl error whose message begins with
 | Rule | Limit |
 |---|---|
 | Levels | 8 or more |
-| Span | from 0 V to 2.1 V, each end within 5 mV |
+| Span | reaches down to 0 V and up to 2.1 V, each within 5 mV; the benches sweep -0.1 to 2.1 V, so that a node that dips below ground before it rises stays inside the span |
 | Readings per level | 4 or more, and at least `-drop` + 2 |
 | Hold | at least 3 readings after the drop, and a settling bound under 1 mV at every level |
 | Settled currents | strictly monotonic in V |

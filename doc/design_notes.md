@@ -163,7 +163,7 @@ We chose the integration method and tolerances with a scratch deck of the core i
 
 At fast_hot the reference run was not made, and against gear, reltol 1e-4, chgtol 1e-17 it gave 5.0 mV for gear at reltol 1e-4 and 1.2 mV for trap at reltol 1e-4 with trtol 1, so fast_hot has no converged reference yet. The configuration therefore uses trap at reltol 1e-4 with trtol 1, the only setting that passes the 1 mV criterion, at typical. Its check at fast_hot is still open. The tight trtol keeps the truncation error of the switch edges small, which reltol alone does not.
 
-ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). Since the trtol of 1 is also the setting that passes the check, it costs the whole deck nothing more. The whole deck first kept reltol 1e-3 for CPU time, which the table puts 10 mV from the reference, and refused every calibration there. It now runs at the configuration's setting with the KLU solver, at 3.81 CPU seconds a cycle at typical and 3.71 at fast_hot over 784 cycles, about 50 CPU minutes a run (signoff sim, schematic). That is still more than the 20 minutes that the review set. A 40-cycle piece of the deck took 37,219 time points (10,235 of them rejected) and 4.8 Newton iterations per accepted point, and 70% of its time went to loading the device models, about 620 transistors. With the ROM clock held low the same piece took 27% less (scratch runs, typical).
+ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). Since the trtol of 1 is also the setting that passes the check, it costs the whole deck nothing more. The whole deck first kept reltol 1e-3 for CPU time, which the table puts 10 mV from the reference, and refused every calibration there. It now runs at the configuration's setting with the KLU solver, at 3.81 CPU seconds a cycle at typical and 3.71 at fast_hot over 784 cycles, about 50 CPU minutes a run (signoff sim, schematic). That is still more than the 20 minutes that the review set. A 40-cycle piece of the deck took 37,219 time points (10,235 of them rejected) and 4.8 Newton iterations per accepted point, and 70% of its time went to loading the device models, about 620 transistors. With the ROM clock held low the same piece took 27% less (scratch runs, typical). When the eight whole runs of a configuration share the 8 cores, each costs 5.2 to 5.5 CPU seconds a cycle (signoff sim, schematic, 2026-12-24), so CI takes about 88 minutes of wall time against the 60 that are allowed. On a 30-cycle piece of the whole deck (scratch runs, typical), ngspice's bypass option saved 24% of the time but moved IOUT by up to 4.4 uV, about 0.7 mV at the input, and reltol 2e-4 saved 18% but moved it by 16 uV, against about 3 uV of numerical scatter in the reference itself. Neither was taken, and abstol and vntol gave no gain. KLU took the piece from 164 to 132 s and is kept. The CPU budget stays open in signoff/pending.
 
 ## Run length
 
@@ -209,6 +209,8 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - One whole run at typical was made outside CI at the configuration's setting (trap, reltol 1e-4, trtol 1, with KLU), from the committed deck with only its .option line changed (scratch run, schematic, 6.26 CPU seconds a cycle, 82 CPU minutes). Every calibration was accepted, with cubic residuals of 1.4 to 1.6 mV rms and r from 0.580 to 0.584 at 0 V on all four probes. The SE and clock probes then refused their data, because their nodes held at 0 V read beyond the calibrated 0 V end by 37 and 56 uV of IOUT at the first refused sample, that is 5.4 and 8.1 mV below 0 V against a margin of 5 mV. This is the pedestal mismatch that the dc bench shows as errors growing towards 0 V. function_failures was 2 (the two refused probes), with 0 of 791 ROM reads wrong and 0 of 4 beat periods failed. As a diagnostic only, the same readings with the margin widened to 20 mV in a scratch copy of the post rebuilt the bitline to 1.33 mV rms and the reference bitline to 1.74 mV rms, put the SE crossings within 11 ps and the clock's fall within 3 ps, and gave an SE rise excess of 98 ps. The library keeps its 5 mV margin, since the currents beyond it are a real error of the probe. This is the second recorded attempt on the function rows.
 
 - With the calibration sources and the lift timed from PHI1H, the whole run at typical at the configuration's setting accepted every calibration (cubic residuals 1.40 to 1.63 mV rms) and refused no data. It read all 791 ROM reads correctly, held one BEAT in each of 4 beat periods, rebuilt the bitline to 1.76 mV rms and the reference bitline to 1.81 mV rms, put the SE crossings within 10 ps and the clock's fall within 2 ps, and gave an SE rise excess of 102.5 ps, so 0 failures of 800 checks (whole bench, signoff sim, schematic, 3.82 CPU seconds a cycle). This is the third recorded attempt on the function rows, and the first that meets them at typical. The same run with 102 fF sources on every probe still refused the SE and clock probes.
+
+- In CI of the commit before the calibration span was widened, the whole run met every function row at typical, at fast_hot and in mismatch samples 1, 2, 3 and 5, but the SE probe refused its data at slow_cold and in mismatch sample 4 (798 of 800 checks, one failure each). The static pedestal was not the cause: in a scratch deck of the core at DC the SE probe's tracked and calibrated currents at 0 V differed by +11, +23 and -29 uV of IOUT at typical, slow_cold and fast_hot, under 4.2 mV at the input. The cause is the node itself. SE and the ROM clock dip below ground just before they rise, through the Miller coupling of their drivers: SE by 41 mV at typical, 105 mV at slow_cold and 52 mV in sample 4, CLKI by 43 to 59 mV (whole bench, schematic). The probe samples the dip faithfully, and at slow_cold sample 74 read 20.889 mV of IOUT against 20.838 mV at the calibrated 0 V end. At the cubic's slope of about 6.8 uV of IOUT a millivolt that is about 7.5 mV below 0 V, beyond the 5 mV margin, so the probe was refused. The eight calibration levels now run evenly from -0.1 V to 2.1 V (benches/whole/schedule.tcl), which keeps the dip inside the span. The whole run then gave 0 failures of 800 checks at typical, slow_cold and fast_hot and in all five mismatch samples, with the bitline rebuilt to 1.91 mV rms at typical, 1.66 mV at slow_cold, 4.17 mV at fast_hot and 1.78 to 2.32 mV in the samples, and an SE rise excess of 102.4, 111.3 and 106.9 ps and 64 to 113 ps in the samples (signoff sim, schematic). This is the fourth recorded attempt on the function rows, and the first that meets them at every corner and sample. VCAL must therefore reach -0.1 V, 100 mV below the 0 to 2.1 V of the architecture's port table.
 
 ## Open items
 
