@@ -41,7 +41,7 @@ Every figure below is from the schematic (no layout is drawn yet). The figures c
 | r, clock probe running against idle | isolate | 0.005 | 0.0036 | 0.0027 | 0.0129 | | open (project row) |
 | settled IOUT, clock probe running against idle | isolate | 2 uV | 4.6 uV | 3.9 uV | 9.3 uV | | open (project row) |
 
-The calibration levels run from -0.1 V to 2.1 V, because SE and the ROM clock dip up to 105 mV below ground just before they rise (doc/design_notes.md), so the VCAL source must reach -0.1 V. Every deck runs at trap integration with reltol 1e-4 and trtol 1, the setting that the convergence check in doc/design_notes.md accepts at typical, with the KLU solver. The whole run costs 3.8 CPU seconds a cycle over 784 cycles alone, about 50 CPU minutes, and 5.2 to 5.5 seconds a cycle when eight runs share the 8 cores, so CI takes about 88 minutes of wall time, over the 60 allowed (cpu_budget in signoff/pending). Every calibration is accepted. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of the whole run at typical in the table against their nodes (plotted by benches/whole/plot.tcl). .ci/run prints its own wall time.
+The calibration levels run from -0.1 V to 2.1 V, because SE and the ROM clock dip up to 105 mV below ground just before they rise (doc/design_notes.md), so the VCAL source must reach -0.1 V. Every deck runs at trap integration with reltol 1e-4 and trtol 1, the setting that the convergence check in doc/design_notes.md accepts at typical, with the KLU solver. The whole run costs 3.8 CPU seconds a cycle over 784 cycles alone, about 50 CPU minutes, and 5.2 to 5.5 seconds a cycle when eight runs share the 8 cores, and .ci/run in a clean clone took 4538 s (76 minutes) of wall time, over the 60 allowed (cpu_budget in signoff/pending). Every calibration is accepted. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of the whole run at typical in the table against their nodes (plotted by benches/whole/plot.tcl). .ci/run prints its own wall time.
 
 ## Use
 

@@ -163,7 +163,7 @@ We chose the integration method and tolerances with a scratch deck of the core i
 
 At fast_hot the reference run was not made, and against gear, reltol 1e-4, chgtol 1e-17 it gave 5.0 mV for gear at reltol 1e-4 and 1.2 mV for trap at reltol 1e-4 with trtol 1, so fast_hot has no converged reference yet. The configuration therefore uses trap at reltol 1e-4 with trtol 1, the only setting that passes the 1 mV criterion, at typical. Its check at fast_hot is still open. The tight trtol keeps the truncation error of the switch edges small, which reltol alone does not.
 
-ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). Since the trtol of 1 is also the setting that passes the check, it costs the whole deck nothing more. The whole deck first kept reltol 1e-3 for CPU time, which the table puts 10 mV from the reference, and refused every calibration there. It now runs at the configuration's setting with the KLU solver, at 3.81 CPU seconds a cycle at typical and 3.71 at fast_hot over 784 cycles, about 50 CPU minutes a run (signoff sim, schematic). That is still more than the 20 minutes that the review set. A 40-cycle piece of the deck took 37,219 time points (10,235 of them rejected) and 4.8 Newton iterations per accepted point, and 70% of its time went to loading the device models, about 620 transistors. With the ROM clock held low the same piece took 27% less (scratch runs, typical). When the eight whole runs of a configuration share the 8 cores, each costs 5.2 to 5.5 CPU seconds a cycle (signoff sim, schematic, 2026-12-24), so CI takes about 88 minutes of wall time against the 60 that are allowed. On a 30-cycle piece of the whole deck (scratch runs, typical), ngspice's bypass option saved 24% of the time but moved IOUT by up to 4.4 uV, about 0.7 mV at the input, and reltol 2e-4 saved 18% but moved it by 16 uV, against about 3 uV of numerical scatter in the reference itself. Neither was taken, and abstol and vntol gave no gain. KLU took the piece from 164 to 132 s and is kept. The CPU budget stays open in signoff/pending.
+ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). Since the trtol of 1 is also the setting that passes the check, it costs the whole deck nothing more. The whole deck first kept reltol 1e-3 for CPU time, which the table puts 10 mV from the reference, and refused every calibration there. It now runs at the configuration's setting with the KLU solver, at 3.81 CPU seconds a cycle at typical and 3.71 at fast_hot over 784 cycles, about 50 CPU minutes a run (signoff sim, schematic). That is still more than the 20 minutes that the review set. A 40-cycle piece of the deck took 37,219 time points (10,235 of them rejected) and 4.8 Newton iterations per accepted point, and 70% of its time went to loading the device models, about 620 transistors. With the ROM clock held low the same piece took 27% less (scratch runs, typical). When the eight whole runs of a configuration share the 8 cores, each costs 5.2 to 5.5 CPU seconds a cycle (signoff sim, schematic, 2026-12-24), and .ci/run in a clean clone took 4538 s (76 minutes) of wall time against the 60 that are allowed. On a 30-cycle piece of the whole deck (scratch runs, typical), ngspice's bypass option saved 24% of the time but moved IOUT by up to 4.4 uV, about 0.7 mV at the input, and reltol 2e-4 saved 18% but moved it by 16 uV, against about 3 uV of numerical scatter in the reference itself. Neither was taken, and abstol and vntol gave no gain. KLU took the piece from 164 to 132 s and is kept. The CPU budget stays open in signoff/pending.
 
 ## Run length
 
