@@ -20,7 +20,7 @@ A probe tracks its node on C1 during phase 1 and shares the charge with C2 in ph
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-24), except the load, hold, beat and isolate figures, which come from `signoff sim` runs of an earlier revision of the same day, before the calibration levels were moved to -0.1 to 2.1 V, which does not touch those benches. The whole bench ran at the three corners and in the five mismatch samples at typical; the mismatch column gives the range over the samples. No figure comes from the extracted layout or the model, which are not built. The full list of what is open is signoff/pending, which CI prints.
+Every figure below is from the schematic (no layout is drawn yet). The figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-24), except the load, hold, beat and isolate figures, which come from the `make check` run of .ci/run in a clean clone of commit 97e6592, the same circuit and benches. The whole bench ran at the three corners and in the five mismatch samples at typical; the mismatch column gives the range over the samples. No figure comes from the extracted layout or the model, which are not built. The full list of what is open is signoff/pending, which CI prints.
 
 | Row | Bench | Limit | typical | slow_cold | fast_hot | mismatch, 5 samples | Status |
 |---|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below is from the schematic (no layout is drawn yet). The figures c
 | saturation margin, M4 and select mirror | sat | 100 mV min | | 725 mV | 640 mV | | met (project row) |
 | control register bench, reset test | logic | 0 | 0 of 8453, 0 unknown | | | | met |
 | gm spread, sigma of 20 samples | gm | 3% | 0.80% | | | | stretch, met |
-| hold nodes above ground, 0 V input | hold | 50 mV min | 150 mV | 177 mV | 131 mV | | met (project row) |
+| hold nodes above ground, 0 V input | hold | 50 mV min | 162.5 mV | 188.1 mV | 131.2 mV | | met (project row) |
 | beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | | met (project row) |
 | r, clock probe running against idle | isolate | 0.005 | 0.0036 | 0.0027 | 0.0129 | | open (project row) |
 | settled IOUT, clock probe running against idle | isolate | 2 uV | 4.6 uV | 3.9 uV | 9.3 uV | | open (project row) |
