@@ -14,20 +14,22 @@ build/rtl/kaosa_ctrl.vvp: rtl/kaosa_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # GENERATED DECKS
-# benches/whole.sp and benches/dc.sp are written from their schedules.
+# benches/whole.sp, dc.sp and sat.sp are written from the whole run's schedule.
 decks:
 	tclsh benches/whole/generate.tcl
 	tclsh benches/dc/generate.tcl
+	tclsh benches/sat/generate.tcl
 
 # TESTS
 # The committed decks must equal what their generators write now.
 test: rtl
 	tclsh tests/tcl/all.tcl
 	mkdir -p build/decks
-	cp benches/whole.sp benches/dc.sp build/decks/
+	cp benches/whole.sp benches/dc.sp benches/sat.sp build/decks/
 	$(MAKE) --no-print-directory decks
 	diff build/decks/whole.sp benches/whole.sp
 	diff build/decks/dc.sp benches/dc.sp
+	diff build/decks/sat.sp benches/sat.sp
 
 # SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every miss is pending.
