@@ -1,6 +1,6 @@
 namespace eval kaosa {
     namespace export crossing rise_time rms_error worst count_mismatch
-    namespace export calibration_difference edge_counts
+    namespace export calibration_difference edge_counts noisy averaged_noise
 }
 
 # CROSSINGS
@@ -219,4 +219,38 @@ proc kaosa::edge_counts {edges start step count} {
         }
     }
     return $counts
+}
+
+# READOUT NOISE
+
+# Gaussian noise of rms sigma added to each value, from Tcl's generator. The
+# caller seeds it with srand, so a run repeats exactly. Box-Muller, with
+# 1 - rand() kept away from 0.
+proc kaosa::noisy {values sigma} {
+    if {![IsNumber $sigma] || $sigma < 0.0} {
+        Refuse measure "noise '$sigma' is not a non-negative number"
+    }
+    if {[catch {llength $values}]} {
+        Refuse measure "values are not a list"
+    }
+    set result {}
+    foreach v $values {
+        if {![IsNumber $v]} {
+            Refuse measure "value '$v' is not a finite number"
+        }
+        set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+        lappend result [expr {$v + $sigma * $radius * cos(6.283185307179586 * rand())}]
+    }
+    return $result
+}
+
+# Noise of one reading left after averages acquisitions
+proc kaosa::averaged_noise {single averages} {
+    if {![IsNumber $single] || $single < 0.0} {
+        Refuse measure "noise '$single' is not a non-negative number"
+    }
+    if {![string is integer -strict $averages] || $averages < 1} {
+        Refuse measure "averages '$averages' is not a positive count"
+    }
+    expr {$single / sqrt($averages)}
 }

@@ -198,3 +198,48 @@ test edges-1.7 {a count that is not a positive integer is refused} -body {
 } -returnCodes error -match glob -result {measure refused: count '0'*}
 
 cleanupTests
+
+# READOUT NOISE
+
+test noisy-1.1 {rms and mean of 20000 draws within 2% of sigma and 0.03 sigma} -setup {
+    expr {srand(7)}
+} -body {
+    set values [kaosa::noisy [lrepeat 20000 1.0] 5e-6]
+    set sum 0.0
+    set squares 0.0
+    foreach v $values {
+        set sum [expr {$sum + ($v - 1.0)}]
+        set squares [expr {$squares + ($v - 1.0) ** 2}]
+    }
+    set mean [expr {$sum / 20000}]
+    set rms [expr {sqrt($squares / 20000 - $mean ** 2)}]
+    list [expr {abs($rms / 5e-6 - 1.0) < 0.02}] [expr {abs($mean) < 0.03 * 5e-6}]
+} -result {1 1}
+
+test noisy-1.2 {the same seed gives the same draws} -body {
+    expr {srand(11)}
+    set first [kaosa::noisy {0.0 0.0 0.0} 1.0]
+    expr {srand(11)}
+    set second [kaosa::noisy {0.0 0.0 0.0} 1.0]
+    expr {$first eq $second && [lindex $first 0] != [lindex $first 1]}
+} -result 1
+
+test noisy-1.3 {zero noise leaves the values as they are} -body {
+    kaosa::noisy {0.5 -0.25} 0.0
+} -result {0.5 -0.25}
+
+test noisy-1.4 {a negative or garbled sigma is refused} -body {
+    list [catch {kaosa::noisy {1.0} -1e-6}] [catch {kaosa::noisy {1.0} abc}]
+} -result {1 1}
+
+test noisy-1.5 {a garbled value is refused} -body {
+    kaosa::noisy {1.0 x} 1e-6
+} -returnCodes error -match glob -result {measure refused: value 'x'*}
+
+test averaged-1.1 {64 averages take 48 uV to 6 uV} -body {
+    kaosa::averaged_noise 48e-6 64
+} -match within -result {6e-6 1e-15}
+
+test averaged-1.2 {zero or garbled averages are refused} -body {
+    list [catch {kaosa::averaged_noise 1e-6 0}] [catch {kaosa::averaged_noise 1e-6 2.5}] [catch {kaosa::averaged_noise x 4}]
+} -result {1 1 1}
