@@ -12,6 +12,13 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {![info exists env(SIGNOFF_VDD)]} { fail "SIGNOFF_VDD is not set" }
 set vdd $env(SIGNOFF_VDD)
 set root [file normalize [file join $here .. ..]]
+
+# READOUT NOISE OF ONE READING
+# rms on IOUT of a single acquisition at typical, from the noise bench's .noise
+# estimate with the kT/C of C1 and C2 added, and the scope averages of each reading
+set reading_noise 59.4e-6
+set averages 64
+set noise_seed 1
 if {![file exists [file join $root build rtl kaosa_ctrl.vvp]]} {
     fail "build/rtl/kaosa_ctrl.vvp is missing, so the control register never ran"
 }
@@ -43,52 +50,64 @@ incr failures $dout_errors
 incr checks $reads
 
 # CALIBRATION AND REBUILT WAVES
+# Each probe is calibrated from its sweep and its samples are rebuilt, with
+# Gaussian readout noise of rms sigma (V of IOUT) added to every reading.
+# Returns a dict: rebuilt (probe -> wave, first, values), refused (probes and
+# their messages) and offset (the rebuilt clock's crossing, or empty).
+proc rebuild {sigma} {
+    global vdd half period
+    set rebuilt {}
+    set refused {}
+    foreach segment [dict get $::plan segments] {
+        set probe [dict get $segment probe]
+        set sweep {}
+        foreach level [dict get $segment sweep] {
+            lassign $level v n length
+            lappend sweep [list $v [kaosa::noisy [readings $n $length] $sigma]]
+        }
+        if {[catch {kaosa::calibrate $sweep -from $vdd} cal]} {
+            dict set refused $probe $cal
+            continue
+        }
+        if {$sigma == 0.0} {
+            puts "probe $probe calibration:"
+            puts [kaosa::record $cal]
+        }
+
+        set first [dict get $segment first]
+        set currents {}
+        for {set n [expr {$first - 1}]} {$n < $first + [dict get $segment samples]} {incr n} {
+            lappend currents [at iout [whole::read_time $n]]
+        }
+        if {[catch {kaosa::unshare $cal [kaosa::noisy $currents $sigma]} values]} {
+            dict set refused $probe $values
+            continue
+        }
+        set wave [kaosa::order $values [whole::sample_time $first] $whole::ts $period]
+        dict set rebuilt $probe [dict create wave $wave first $first values $values]
+    }
+
+    # alignment to the rebuilt ROM clock
+    set offset {}
+    set note {}
+    if {![dict exists $rebuilt 3]} {
+        set note "the clock probe gave no rebuilt clock, so no waveform is judged"
+    } elseif {[catch {kaosa::clock_crossing [dict get $rebuilt 3 wave] $half $period} offset]} {
+        dict set refused clock "rebuilt clock: $offset"
+        set offset {}
+    }
+    dict create rebuilt $rebuilt refused $refused offset $offset note $note
+}
+
 set clock_crossings [rising clki $half]
-set rebuilt {}
-set refused {}
-foreach segment [dict get $plan segments] {
-    set probe [dict get $segment probe]
-    set sweep {}
-    foreach level [dict get $segment sweep] {
-        lassign $level v n length
-        lappend sweep [list $v [readings $n $length]]
-    }
-    if {[catch {kaosa::calibrate $sweep -from $vdd} cal]} {
-        puts "probe $probe: $cal"
-        lappend refused $probe
-        continue
-    }
-    puts "probe $probe calibration:"
-    puts [kaosa::record $cal]
-    set calibration($probe) $cal
-
-    set first [dict get $segment first]
-    set currents {}
-    for {set n [expr {$first - 1}]} {$n < $first + [dict get $segment samples]} {incr n} {
-        lappend currents [at iout [whole::read_time $n]]
-    }
-    if {[catch {kaosa::unshare $cal $currents} values]} {
-        puts "probe $probe: $values"
-        lappend refused $probe
-        continue
-    }
-    set wave [kaosa::order $values [whole::sample_time $first] $whole::ts $period]
-    dict set rebuilt $probe [dict create wave $wave first $first values $values]
-}
-foreach probe $refused {
-    puts "probe $probe refused its data"
+set result [rebuild 0.0]
+set rebuilt [dict get $result rebuilt]
+set clock_offset [dict get $result offset]
+dict for {item message} [dict get $result refused] {
+    puts "$item: $message"
     incr failures
 }
-
-# ALIGNMENT TO THE REBUILT ROM CLOCK
-if {![dict exists $rebuilt 3]} {
-    puts "the clock probe gave no rebuilt clock, so no waveform is judged"
-    set clock_offset {}
-} elseif {[catch {kaosa::clock_crossing [dict get $rebuilt 3 wave] $half $period} clock_offset]} {
-    puts "rebuilt clock: $clock_offset"
-    incr failures
-    set clock_offset {}
-}
+if {[dict get $result note] ne ""} { puts [dict get $result note] }
 
 # the simulated ROM clock's crossing nearest to a time
 proc nearest_crossing {t} {
@@ -102,8 +121,8 @@ proc nearest_crossing {t} {
 
 # triples {node rebuilt after} of a probe, each sample against its node at the same time
 # after the simulated ROM clock's crossing as the rebuilt sample after the rebuilt one
-proc pairs {probe node} {
-    global rebuilt clock_offset period
+proc pairs {probe node rebuilt clock_offset} {
+    global period
     set result {}
     set first [dict get $rebuilt $probe first]
     set k 0
@@ -146,7 +165,7 @@ if {$clock_offset ne ""} {
     set compared {}
     foreach {probe node} {0 bl 1 blref 2 se 3 clki} {
         if {![dict exists $rebuilt $probe]} continue
-        dict set compared $probe [pairs $probe $node]
+        dict set compared $probe [pairs $probe $node $rebuilt $clock_offset]
         set channel [open [file join $folder rebuilt_$probe.txt] w]
         foreach triple [lsort -real -index 2 [dict get $compared $probe]] {
             lassign $triple simulated value after
@@ -211,6 +230,27 @@ foreach count [kaosa::edge_counts [rising beat $half] [whole::rise $begin] $beat
 incr failures $beat_failures
 incr checks $beat_checks
 
+# READOUT NOISE
+# The same readings again with the noise of one reading after the stated number
+# of scope averages, seeded so the figure repeats. The locked rows above keep the
+# noiseless figures.
+expr {srand($noise_seed)}
+set sigma [kaosa::averaged_noise $reading_noise $averages]
+set noisy [rebuild $sigma]
+set bitline_noisy ""
+dict for {item message} [dict get $noisy refused] {
+    puts "with readout noise, $item: $message"
+}
+if {[dict size [dict get $noisy refused]] == 0 && [dict exists $noisy rebuilt 0]} {
+    set both {}
+    foreach triple [pairs 0 bl [dict get $noisy rebuilt] [dict get $noisy offset]] {
+        lappend both [lrange $triple 0 1]
+    }
+    set bitline_noisy [expr {1e3 * [kaosa::rms_error $both -window {0.1 2.0}]}]
+    puts [format "probe 0 with %.2f uV rms of readout noise (%d averages): %.2f mV rms" \
+        [expr {1e6 * $sigma}] $averages $bitline_noisy]
+}
+
 # CPU TIME
 set cpu ""
 set log [file join $folder run.log]
@@ -225,6 +265,7 @@ if {$cpu eq ""} { fail "no analysis time in $log" }
 puts "dout_errors = $dout_errors"
 puts "beat_failures = $beat_failures"
 if {$bitline_error ne ""} { puts [format "bitline_error_mv = %.3f" $bitline_error] }
+if {$bitline_noisy ne ""} { puts [format "bitline_noisy_mv = %.3f" $bitline_noisy] }
 if {$se_excess ne ""} { puts [format "se_rise_excess_ps = %.1f" $se_excess] }
 puts "function_failures = $failures"
 puts "function_checks = $checks"

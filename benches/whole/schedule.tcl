@@ -6,10 +6,16 @@ namespace eval whole {
     # Eight even levels from -0.1 V to 2.1 V. The top covers 120 mV over the highest VDD,
     # and the bottom covers the dip of SE and the ROM clock below ground just before they
     # rise (105 mV at slow_cold), which the probe samples and must not find out of span.
-    variable levels {2.1 1.786 1.471 1.157 0.843 0.529 0.214 -0.1}
+    # The sweep rises, so it ends 0.3 V from the VDD precharge that comes before tracking.
+    variable levels {-0.1 0.214 0.529 0.843 1.157 1.471 1.786 2.1}
     variable preset 4            ;# VCAL at VDD while the converter's rail comes up with RUN
-    variable hold 9              ;# two dropped, seven fitted with r(V) over the whole sweep
-    variable vdd_hold {0 10 1 10 2 3 3 3} ;# cycles at VDD after the sweep, by probe
+    # Cycles at each level, two dropped. The first level is a step of about 1.9 V from
+    # the preset, and its settling fixes r over most of the span. The upper levels are
+    # held longer because the transfer's slope falls there. Together they keep the
+    # calibration's settling bound under 1 mV with the readout noise of 64 averages
+    # (doc/design_notes.md, Readout noise).
+    variable holds {20 10 10 11 12 13 14 15}
+    variable vdd_hold 3          ;# cycles at VDD after the sweep
     variable samples 100
     variable drop 2
     variable alternate 10        ;# ROM cycles of alternating data after M1 first closes
@@ -42,10 +48,10 @@ proc whole::rom_cycle {t} {
 # Levels {vcal cycle length} of a probe from cycle at, which is moved past the sweep.
 proc whole::sweep {probe atName} {
     variable levels
-    variable hold
+    variable holds
     upvar 1 $atName at
     set sweep {}
-    foreach level $levels {
+    foreach level $levels hold $holds {
         lappend sweep [list $level $at $hold]
         incr at $hold
     }
@@ -72,21 +78,8 @@ proc whole::plan {} {
         set at [expr {$n + $preset}]
         set sweep [sweep $probe at]
 
-        # The bitline probe first closes M1 about 150 ps before SE of a read of 1,
-        # the worst case for the kick into a high bitline. The reference probe
-        # is not held to this phase, since waiting for it costs up to 99 cycles.
-        set settle [dict get $vdd_hold $probe]
-        set extra 0
-        if {$probe == 0} {
-            while {1} {
-                set close [expr {[rise [expr {$at + $settle + $extra + 1}]] + 1.74e-9}]
-                set phase [expr {$close - $period * [rom_cycle $close]}]
-                if {$phase > 1.2e-9 && $phase < 1.45e-9} break
-                incr extra
-            }
-        }
-        set precharge [list $at [expr {$settle + $extra}]]
-        set track [expr {$at + $settle + $extra}]
+        set precharge [list $at $vdd_hold]
+        set track [expr {$at + $vdd_hold}]
         set first [expr {$track + 1 + $drop}]
         if {$probe in {0 1}} {
             set close [expr {[rise [expr {$track + 1}]] + 1.74e-9}]

@@ -288,6 +288,71 @@ test calibrate-3.9 {extrapolation shift of a settled value for a unit change of 
 
 # SWEEP FILES
 
+# READOUT NOISE OF THE WHOLE RUN
+# The model's gain is set so that its mean slope is the 6.85 uV of IOUT a millivolt
+# of the noise bench, in volts across the 50 ohm, and every reading gets the noise
+# of one reading after 64 averages.
+
+source [file join $root benches whole schedule.tcl]
+
+proc wholeSweep {holds sigma} {
+    set held 1.8
+    set sweep {}
+    foreach level $whole::levels hold $holds {
+        set readings {}
+        for {set k 0} {$k < $hold} {incr k} {
+            set held [probe_model::share $level $held]
+            lappend readings [probe_model::read $held]
+        }
+        lappend sweep [list $level [kaosa::noisy $readings $sigma]]
+    }
+    return $sweep
+}
+
+proc wholeNoise {} {
+    kaosa::averaged_noise 59.4e-6 64
+}
+
+test calibrate-4.1 {the whole run's holds take 64-average readout noise, ten seeds} -setup {
+    set probe_model::gain 84.5
+} -body {
+    set worst 0.0
+    for {set seed 1} {$seed <= 10} {incr seed} {
+        expr {srand($seed)}
+        set cal [kaosa::calibrate [wholeSweep $whole::holds [wholeNoise]] -from 1.8]
+        foreach entry [dict get $cal lag_mv] {
+            set worst [expr {max($worst, [lindex $entry 1])}]
+        }
+    }
+    figure whole_noisy_lag_worst [expr {0.001 * $worst}] mV
+} -cleanup {
+    set probe_model::gain 6.0
+} -match below -result 0.9
+
+test calibrate-4.2 {the same noise on nine-cycle holds is refused} -setup {
+    set probe_model::gain 84.5
+} -body {
+    expr {srand(1)}
+    kaosa::calibrate [wholeSweep [lrepeat 8 9] [wholeNoise]] -from 1.8
+} -cleanup {
+    set probe_model::gain 6.0
+} -returnCodes error -match glob -result {calibration refused: level * V is held too short*}
+
+test calibrate-4.3 {a ramp rebuilt with 64-average readout noise lies within 5 mV rms} -setup {
+    set probe_model::gain 84.5
+} -body {
+    expr {srand(2)}
+    set cal [kaosa::calibrate [wholeSweep $whole::holds [wholeNoise]] -from 1.8]
+    set currents [kaosa::noisy [probe_model::sample {probe_model::ramp 10e-9 0.1 2.0} 0.0 10.1e-9 101] [wholeNoise]]
+    set wave [kaosa::order [kaosa::unshare $cal $currents] 10.1e-9 10.1e-9 10e-9]
+    set pairs [lmap point $wave {
+        list [probe_model::ramp 10e-9 0.1 2.0 [lindex $point 0]] [lindex $point 1]
+    }]
+    figure whole_noisy_ramp_rms [kaosa::rms_error $pairs] mV
+} -cleanup {
+    set probe_model::gain 6.0
+} -match below -result 0.005
+
 test sweep-1.1 {the typical sweep file reads and calibrates} -body {
     set sweep [kaosa::read_sweep [file join $cases sweep_typical.txt]]
     set cal [kaosa::calibrate $sweep -from 0.0]

@@ -167,9 +167,43 @@ ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device
 
 ## Run length
 
-Calibration fits r(V) over the whole sweep (doc/calibration.md), so each level is held 9 cycles (7 fitted) instead of 14 or 24, and the drain steering removes the selection kick, so the preset at VDD before each sweep is 4 cycles instead of 10. The whole run is 784 sampling cycles against 1048. The dc bench at typical with 7-cycle holds refused probe 0 at 2.1 V, whose settling bound was 2.01 mV, and the bounds of all four probes ran from 0.45 to 2.0 mV (dc bench, typical, schematic, gear at reltol 1e-4). Nine cycles take them to about a quarter of that.
+Calibration fits r(V) over the whole sweep (doc/calibration.md), so most levels are held 10 to 15 cycles instead of 24, and the drain steering removes the selection kick, so the preset at VDD before each sweep is 4 cycles instead of 10. The holds are graded for readout noise (see Readout noise). Each probe's run is then:
 
-The dc bench figures above come from gear at reltol 1e-4, before the setting was changed.
+| Part | Cycles | Reason |
+|---|---|---|
+| preset at VCAL = VDD | 4 | the converter's rail comes up with RUN |
+| calibration sweep, -0.1 to 2.1 V | 105 (20, 10, 10, 11, 12, 13, 14, 15) | settling bound under 1 mV with 64-average readout noise |
+| precharge at VDD | 3 | the register's preset on VCAL before M1 first tracks |
+| first samples dropped | 3, or 13 on the bitline probes | one cycle of register latency and two dropped; the bitline probes first run through 10 ROM cycles of alternating data |
+| samples | 100 | one ROM period in equivalent time |
+
+With three cycles before the first probe and one after the last, the whole run is 884 sampling cycles, against 784 before the holds were graded and 1048 before r(V) was fitted over the sweep. The 28-cycle wait that placed probe 0's first closing of M1 just ahead of SE is gone, because the enable bench now checks that case on its own (see Enable from a stale hold).
+
+The dc bench figures of the earlier table came from gear at reltol 1e-4, before the setting was changed.
+
+## CPU time of a whole run
+
+We measured where a whole run's time goes on the first 20 cycles (202 ns) of the whole deck at typical, at the configuration's setting with KLU (scratch runs of commit 00b4f1a, schematic, one thread on a loaded machine). Every change below was made in a scratch copy of the deck and changes nothing else.
+
+| Piece of the whole deck | Analysis time | Accepted points | Rejected points | Newton iterations | Device load share |
+|---|---|---|---|---|---|
+| as committed | 84.5 s | 13701 | 5175 | 66074 | 71% |
+| ROM clock held low | 58.9 s (-30%) | 9684 | 3442 | 44969 | |
+| bypass = 1 | 68.5 s (-19%) | 13701 | 5175 | 66074 | 65% |
+| gates of probes 1 and 2 replaced by DC sources, 144 transistors fewer | 78.0 s (-8%) | | | | |
+| control register (d_cosim, bridges and buffers) replaced by DC sources | 78.2 s (-7.5%) | same as committed | | | |
+
+The circuit has about 800 transistors, and the kit's BSIM4 cards (rbodymod 1) give it 3642 equations. By block: rom_periph 145, rom_bitline 9, rom_refline 7, ctrl_io 74, kaosa_core 402 (the phase generator 340, of which the four 5 V gates are 72 each, the four probes 8 each, the beat flip-flop 24 and the mirrors 6) and the loads 8. A 40-cycle piece took 192.7 s, with 26658 accepted and 10077 rejected points, 128256 iterations and 139 s of device loading.
+
+The sampler alone takes about 488 time points a cycle. About 215 of them fall within 2 ns after CLKS rises and 230 within 5 to 7 ns, where the phase generator's edges cascade through the 5 V gates, and only about 2.5 points a 0.25 ns fall in the quiet spans. The ROM adds about 200 a cycle, and the median step is 8.7 ps. The cost is therefore set by the number of time points at the switching edges, which trap at reltol 1e-4 and trtol 1 needs to converge (Simulator settings), and not by the device count or the XSPICE register. Removing devices from the quasi-static gates or the register saved under 8% each.
+
+The attempts on the budget of 12 CPU minutes a run are:
+
+1. Shorter runs. Fitting r(V) over the sweep took the run from 1048 to 784 cycles (3.8 CPU s a cycle, about 50 CPU minutes). Grading the holds for readout noise and dropping the wait for probe 0's phase then made it 884 cycles.
+2. Fewer devices. The largest cuts that keep the circuit's function, the idle probes' gates and the register, gave 8% and 7.5% on the 20-cycle piece.
+3. Solver settings. bypass saved 19 to 24% but moved IOUT by up to 4.4 uV (0.7 mV at the input), reltol 2e-4 saved 18% and moved it by 16 uV, and the settings at reltol 1e-3 took a half to a third of the time on the convergence deck but lie 10 to 99 mV from its reference (Simulator settings). KLU saves 20% and is kept. The ROM clock held low shows what the ROM's edges cost, but it is not a setting the run can use.
+
+Twelve CPU minutes over 884 cycles would need 0.8 CPU s a cycle, a fifth of today's cost, and no lever measured here gives more than a third. The budget stays open in signoff/pending with the whole bench's own figure (cpu_s_per_cycle). The levers not yet tried are one calibration sweep for all four probes with the selection rotating, which needs CALM on every probe at once and so a change to the register's R7 rule, and a phase generator with fewer cascaded edges.
 
 ## Bitline capacitance and the probe's load
 
