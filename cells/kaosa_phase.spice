@@ -111,11 +111,12 @@ XIL TRACKING LIFTUP VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
 * smallest switches, for the least charge injected into LIFT and VLIFT
 XMLU VLIFT LIFTUP LIFT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 XMLD LIFT TRACKING VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
-* VLIFT = 0.3 VDD, about 30 kohm over 12.6 kohm. The pedestal grows with the supplies,
-* and 0.3 VDD covers fast_hot with the least lift at slow_cold.
-XRLT VDD VLIFT VSS sky130_fd_pr__res_high_po_0p35 l=28
+* VLIFT = 0.111 VDDH, about 103 kohm over 12.9 kohm. The pedestal grows with the gate
+* swing, so the lift follows VDDH and not VDD. This is the 0.309 VDD of the first divider
+* wherever VDD and VDDH move together.
+XRLT VDDH VLIFT VSS sky130_fd_pr__res_high_po_0p35 l=102.5
 XRLB VLIFT VSS VSS sky130_fd_pr__res_high_po_0p35 l=12
-* about 33 fF against 8.9 kohm, so VLIFT has settled again long before M2 opens
+* about 33 fF against 11.5 kohm, so VLIFT has settled again long before M2 opens
 XCL VLIFT VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends kaosa_gate

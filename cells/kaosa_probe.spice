@@ -19,7 +19,7 @@ XCC VCALP VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
 * HOLD CAPACITORS
 * smallest MIM that capm.1 allows, for the least load on the probed node
-* Its bottom plate is LIFT, which rises about 0.3 VDD once M1 or M3 has opened and so
+* Its bottom plate is LIFT, which rises about 0.11 VDDH once M1 or M3 has opened and so
 * lifts HOLD1 over the pedestal, so no hold node goes below ground at 0 V input.
 XC1 HOLD1 LIFT sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * with the bootstrapped gate of M4 this sets r near 0.58
