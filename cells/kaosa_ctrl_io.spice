@@ -5,8 +5,12 @@
 * Thresholds sit between the input levels of a CMOS gate at 1.62 V and at 1.98 V,
 * and the band between them is kept narrow so that an edge is unknown for a few ps only.
 .model kaosa_ctrl_adc adc_bridge in_low=0.85 in_high=0.95 rise_delay=10p fall_delay=10p
-Ain [%vd(CLKS VSS) %vd(RST_N VSS) %vd(PSEL1 VSS) %vd(PSEL0 VSS) %vd(PEN VSS) %vd(CAL VSS)
-+ %vd(TEN VSS)] [clks_d rst_n_d psel1_d psel0_d pen_d cal_d ten_d] kaosa_ctrl_adc
+Ain [%vd(RST_N VSS) %vd(PSEL1 VSS) %vd(PSEL0 VSS) %vd(PEN VSS) %vd(CAL VSS) %vd(TEN VSS)]
++ [rst_n_d psel1_d psel0_d pen_d cal_d ten_d] kaosa_ctrl_adc
+* The clock has no unknown band. Icarus takes both 0 to x and x to 1 as a posedge, so a
+* clock edge through x clocked the register twice and cut its preset count short.
+.model kaosa_ctrl_clock adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+Aclock [%vd(CLKS VSS)] [clks_d] kaosa_ctrl_clock
 
 * REGISTER
 * The model kaosa_ctrl_cosim is defined by the deck, because it names the compiled
