@@ -2,7 +2,12 @@
 
 `timescale 1ps / 1ps
 
-module kaosa_ctrl (
+module kaosa_ctrl #(
+    // Three cycles on VCAL before M1 first tracks. After two, the first closing still
+    // cost 6 mV of sense margin at slow_cold, and after three none that the enable
+    // bench resolves. The whole run's three cycles at VDD after a sweep are these.
+    parameter int PRESET_CYCLES = 3
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] psel,
@@ -14,12 +19,38 @@ module kaosa_ctrl (
     output logic [3:0] calm
 );
 
-    logic [3:0] sel_next;
+    localparam int COUNT_WIDTH = $clog2(PRESET_CYCLES + 1);
+
+    logic [3:0]             sel_next;
+    logic [3:0]             preset_next;
+    logic [COUNT_WIDTH-1:0] preset_count [4];
 
     // PROBE DECODE
     always_comb begin
         for (int k = 0; k < 4; k++)
             sel_next[k] = pen & (psel == 2'(k));
+    end
+
+    // PRESET ON VCAL
+    // A probe that is selected with CAL low, or whose CAL falls, stays on M3 for
+    // PRESET_CYCLES more cycles. C1 then meets its node at the level of VCAL, never
+    // at a stale hold left by an idle spell or by the end of a sweep.
+    always_comb begin
+        for (int k = 0; k < 4; k++)
+            preset_next[k] = sel_next[k] & (preset_count[k] != 0);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < 4; k++)
+                preset_count[k] <= COUNT_WIDTH'(PRESET_CYCLES);
+        end else begin
+            for (int k = 0; k < 4; k++)
+                if (!sel_next[k] || cal)
+                    preset_count[k] <= COUNT_WIDTH'(PRESET_CYCLES);
+                else if (preset_count[k] != 0)
+                    preset_count[k] <= preset_count[k] - 1'b1;
+        end
     end
 
     // OUTPUT FLOPS
@@ -33,7 +64,7 @@ module kaosa_ctrl (
         end else begin
             sel  <= sel_next;
             run  <= sel_next | {ten, 3'b000};
-            calm <= sel_next & {4{cal}};
+            calm <= sel_next & {4{cal}} | preset_next;
         end
     end
 

@@ -24,28 +24,51 @@ After each rising edge of clk the outputs are:
 |---|---|
 | sel[k] | pen and (psel == k) |
 | run[k] | sel[k], and run[3] is also set while ten is high |
-| calm[k] | cal and sel[k] |
+| calm[k] | sel[k], and either cal or the preset of probe k |
 
 Reset clears every output to 0 at once, without waiting for a clock edge.
+
+### Preset on VCAL
+
+A probe whose C1 has been idle, or has just held the last level of a sweep, can sit near 0 V while its node is precharged to VDD. If M1 closed straight onto a floating bitline from there, the charge of C1 would pull the line down ahead of SE. On the schematic at slow_cold that cost 33 to 40 mV of sense margin, and the worst read kept 82.1 mV against the 100 mV budget (enable bench with tests/faults/ctrl_preset_unused.patch applied). The register therefore keeps CALM high on a probe for PRESET_CYCLES (3) cycles before M1 first tracks, so that M3 brings C1 and C2 towards VCAL first.
+
+- The preset starts at the rising edge of clk that sets sel[k] with cal low, and at the edge that takes cal low while sel[k] stays set.
+- calm[k] stays 1 at that edge and the next two, and falls at the fourth. M1 of probe k first closes in the track phase after that fourth edge.
+- A cycle with cal high, or one in which the probe is not selected, starts the count again.
+- A probe that runs only through ten (the clock probe while unselected) gets no preset and never sees calm.
+
+Three cycles is the smallest count that leaves the first closing no dearer than a steady one. In the enable bench at slow_cold (schematic), the first closing of M1 cost 5.7 mV of margin after two cycles and none that the bench resolves after three. The ROM's own margin there is 117 to 126 mV, only 17 to 26 mV over the budget. The three cycles at VDD that the whole run keeps after each sweep can be these. The count is a 2-bit down-counter per probe, reloaded while the probe is unselected or calibrated.
+
+### Enable sequence
+
+The datasheet's sequence to start acquisition on probe k:
+
+1. Set VCAL to VDD, the precharge level of the bitlines.
+2. Set PSEL to k, set PEN and clear CAL in the same cycle, or clear CAL if probe k has just been calibrated.
+3. Keep VCAL at VDD for the three cycles that follow. The readings of these cycles are VCAL's and are dropped.
+4. M1 tracks from the fourth cycle, and reconstruction drops two more readings as after any change.
+
+The same applies after a calibration sweep, which ends at -0.1 V. VCAL must be back at VDD by the cycle in which CAL is cleared.
 
 CALM is one bit a probe. With CAL, PSEL = 0 and TEN set, RUN is 1001 and CALM is 0001, so the clock probe keeps sampling CLKI for BEAT through the whole calibration sweep. CALM[3] is set only when probe 3 itself is selected and calibrated.
 
 The decode compares psel with each probe number. An unknown psel therefore gives unknown outputs in simulation, where an indexed write would have dropped it and shown a clean 0.
 
-Reconstruction drops the first two samples after any change, which covers the one cycle of latency of the register. The beat-trigger conditioner (BEAT in, TRIG out) is not part of this revision.
+Reconstruction drops the first two samples after any change, which covers the one cycle of latency of the register. After the preset it drops two more. The beat-trigger conditioner (BEAT in, TRIG out) is not part of this revision.
 
-Outside the flow, we read the RTL into Yosys (read_slang, synth, check -assert). It maps to nine flops with asynchronous clear and eleven gates, and the check reports no problem and no latch. The stock OpenROAD flow is run by its own script.
+Outside the flow, we read the RTL into Yosys (read_slang, synth, check -assert). It maps to 17 flops with asynchronous clear or set (nine output flops and four 2-bit preset counters) and 40 gates, and the check reports no problem and no latch. The stock OpenROAD flow is run by its own script.
 
 ## Benches
 
 benches/logic.sh compiles both testbenches with `iverilog -g2012`, runs them with vvp in $SIGNOFF_DIR (or in a fresh temporary folder) and prints four figures. It exits non-zero when a compile or a simulation fails, when a figure line is missing, or when a bench made no check.
 
-tb_kaosa_ctrl contains its own reference model, written as a case table rather than the compare-and-mask form of the RTL. Inputs change on the falling edge of clk. The outputs are compared with the model just after that change, which catches any path from an input to an output, and again just after the next rising edge. The sequence is:
+tb_kaosa_ctrl contains its own reference model, written as a case table rather than the compare-and-mask form of the RTL, with the preset as a count up of the cycles since the probe was last unselected or calibrated. Inputs change on the falling edge of clk. The outputs are compared with the model just after that change, which catches any path from an input to an output, and again just after the next rising edge. The sequence is:
 
 - reset, then every psel with pen on and off, cal on and off, ten on and off, each held for two cycles;
-- the R7 case, with TEN held high through 80 cycles (eight VCAL levels of ten cycles) of calibration of probe 0, checking RUN = 1001 and CALM = 0001 at every cycle and that CALM[3] never rises from the start of the sweep to two cycles after CAL drops;
+- the R7 case, with TEN held high through 80 cycles (eight VCAL levels of ten cycles) of calibration of probe 0, checking RUN = 1001 and CALM = 0001 at every cycle including the presets before and after, and that CALM[3] never rises from the selection of probe 0 to two cycles after its preset ends;
 - calibration of probe 3 itself, where CALM = 1000 is correct;
-- 4000 random cycles from a fixed seed, with a reset pulse in mid-cycle about once in 64 cycles.
+- the preset: probe 0 selected from idle and then probe 1, each with CALM high for exactly three cycles and low after, a single cycle of CAL that starts the count again, and TEN alone, which gives no CALM;
+- 4000 random cycles from a fixed seed, each set of inputs held for 1 to 16 cycles so that presets both run out and are cut short, with a reset pulse in mid-cycle about once in 64 cycles.
 
 tb_kaosa_ctrl_reset runs 40 rounds. In each round all inputs are held at x for two clock edges, so the flops hold x when reset arrives and only the asynchronous clear can remove it. rst_n then falls at a random point within the cycle, and the outputs are sampled 0.2 ns later. Reset is held for two to five cycles while every input bit is driven to 0, 1, x or z at random. It is released in mid-cycle with known random inputs, and 20 more cycles follow. Every output bit that is x or z counts in unknown_outputs, at every sample from the fall of rst_n onwards. reset_cycles counts the clock cycles sampled.
 
@@ -54,7 +77,7 @@ Results of benches/logic.sh on the RTL as it stands:
 | Figure | Value | Limit |
 |---|---|---|
 | failures | 0 | 0 |
-| checks | 8453 | |
+| checks | 8527 | |
 | unknown_outputs | 0 | 0 |
 | reset_cycles | 932 | |
 
@@ -62,12 +85,12 @@ We also ran the reset test on two altered copies of the RTL in a scratch folder.
 
 ## Planted fault
 
-tests/faults/ctrl_calm_global.patch drives every CALM bit from CAL (calm = {4{cal}}), which is the slip of finding R7 in the design review. Applied to a copy of the project with `patch -p1`, it gives:
+tests/faults/ctrl_calm_global.patch drives every CALM bit from CAL (calm = {4{cal}} with the preset), which is the slip of finding R7 in the design review. Applied to a copy of the project with `patch -p1`, it gives:
 
 | Figure | Value |
 |---|---|
-| failures | 4270 |
-| checks | 8453 |
+| failures | 4189 |
+| checks | 8527 |
 | unknown_outputs | 0 |
 | reset_cycles | 932 |
 
@@ -78,6 +101,7 @@ The R7 case reports its own miss as well, because CALM[3] rises once during the 
 In the whole circuit the register runs inside ngspice through the XSPICE d_cosim model with Icarus (ivlng.so and ivlng.vpi in /usr/local/lib/ngspice). cells/kaosa_ctrl_io.spice wraps it for the transistor netlist:
 
 - adc_bridge inputs referred to VSS, with in_low 0.85 V and in_high 0.95 V and 10 ps delays;
+- a bridge of its own for the clock, with both thresholds at 0.9 V, because Icarus takes 0 to x and x to 1 as two posedges and the preset counter then counted every edge twice;
 - the d_cosim instance, which uses the model kaosa_ctrl_cosim;
 - dac_bridge outputs from 0 to {vdd} with 50 ps edges;
 - a kit sky130_fd_sc_hd__buf_2 on every output, so every port that reaches the core is driven by kit transistors.
