@@ -1,6 +1,6 @@
 namespace eval kaosa {
     namespace export crossing rise_time rms_error worst count_mismatch
-    namespace export calibration_difference edge_counts
+    namespace export calibration_difference edge_counts sense_margin
 }
 
 # CROSSINGS
@@ -219,4 +219,51 @@ proc kaosa::edge_counts {edges start step count} {
         }
     }
     return $counts
+}
+
+# SENSE MARGIN
+# Each read is {bit diff dout}: the bit the ROM should give, BL - BLREF at SE and
+# DOUT after the read. A read of 1 needs BL above BLREF and a read of 0 below it,
+# so the margin of a read is diff for a 1 and -diff for a 0. Returns a dict of
+# the worst margin over all reads (margin), over the reads of 1 (one) and of 0
+# (zero), and the count of reads whose DOUT lies on the wrong side of half (errors).
+proc kaosa::sense_margin {reads half} {
+    if {![IsNumber $half]} {
+        Refuse measure "half '$half' is not a finite number"
+    }
+    if {[catch {llength $reads}]} {
+        Refuse measure "reads are not a list"
+    }
+    set worst [dict create 1 "" 0 ""]
+    set errors 0
+    foreach read $reads {
+        if {[catch {llength $read} size] || $size != 3} {
+            Refuse measure "read '$read' is not {bit diff dout}"
+        }
+        lassign $read bit diff dout
+        if {$bit ni {0 1}} {
+            Refuse measure "bit '$bit' is not 0 or 1"
+        }
+        foreach value [list $diff $dout] {
+            if {![IsNumber $value]} {
+                Refuse measure "read '$read' holds '$value', not a finite number"
+            }
+        }
+        set margin [expr {$bit ? $diff : -$diff}]
+        set previous [dict get $worst $bit]
+        if {$previous eq "" || $margin < $previous} {
+            dict set worst $bit $margin
+        }
+        if {($bit && $dout < $half) || (!$bit && $dout > $half)} {
+            incr errors
+        }
+    }
+    foreach bit {1 0} {
+        if {[dict get $worst $bit] eq ""} {
+            Refuse measure "no read of $bit"
+        }
+    }
+    set one [dict get $worst 1]
+    set zero [dict get $worst 0]
+    dict create margin [expr {min($one, $zero)}] one $one zero $zero errors $errors
 }
