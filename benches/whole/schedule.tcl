@@ -15,7 +15,7 @@ namespace eval whole {
     # calibration's settling bound under 1 mV with the readout noise of 64 averages
     # (doc/design_notes.md, Readout noise).
     variable holds {20 10 10 11 12 13 14 15}
-    variable vdd_hold 3          ;# cycles at VDD after the sweep
+    variable vdd_hold 3          ;# cycles at VDD after the sweep, the register's PRESET_CYCLES
     variable samples 100
     variable drop 2
     variable alternate 10        ;# ROM cycles of alternating data after M1 first closes
