@@ -55,10 +55,11 @@ XG3 RUN3 SEL3 CALM3 PHI1H PHI1HB PHI2H PHI1T3 PHI1C3 LIFT3 PHI2P3
 + VDD VDDH VSS
 
 * CONTROL TO VDDH
-* static shifters, slow but settled long before the latches open
-XLSR RUN RUNU RUNUB VDD VDDH VSS kaosa_lshift wn=1 wp=0.42
-XLSS SEL SELU SELUB VDD VDDH VSS kaosa_lshift wn=1 wp=0.42
-XLSC CALM CALMU CALMUB VDD VDDH VSS kaosa_lshift wn=1 wp=0.42
+* Static shifters, settled long before the latches close. At W 1 the input NMOS never
+* overcame the PMOS at slow_cold with 1.62 V against 5.5 V, so a rising control was lost.
+XLSR RUN RUNU RUNUB VDD VDDH VSS kaosa_lshift wn=4 wp=0.42
+XLSS SEL SELU SELUB VDD VDDH VSS kaosa_lshift wn=4 wp=0.42
+XLSC CALM CALMU CALMUB VDD VDDH VSS kaosa_lshift wn=4 wp=0.42
 
 * LATCHES OPEN WHILE PHI1 IS LOW
 * Dynamic storage is enough because phase 1 lasts under 5 ns, and the control register
@@ -142,7 +143,7 @@ XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 p
 .ends kaosa_nor18
 
 * Cross-coupled shifter. The input pair must win against the cross-coupled PMOS at
-* 1.62 V against 4.5 V at slow_cold, so the PMOS are weak.
+* 1.62 V against 5.5 V at slow_cold, so the PMOS are weak.
 .subckt kaosa_lshift IN OUT OUTB VDD VDDH VSS wn=1 wp=0.42
 XINV IN INB VDD VSS kaosa_inv18 wn=0.42 wp=0.84
 XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.6} as={wn*0.6} pd={2*wn+1.2} ps={2*wn+1.2}
