@@ -55,10 +55,11 @@ XG3 RUN3 SEL3 CALM3 PHI1H PHI1HB PHI2H PHI1T3 PHI1C3 LIFT3 PHI2P3
 + VDD VDDH VSS
 
 * CONTROL TO VDDH
-* static shifters, slow but settled long before the latches open
-XLSR RUN RUNU RUNUB VDD VDDH VSS kaosa_lshift wn=1 wp=0.42
-XLSS SEL SELU SELUB VDD VDDH VSS kaosa_lshift wn=1 wp=0.42
-XLSC CALM CALMU CALMUB VDD VDDH VSS kaosa_lshift wn=1 wp=0.42
+* Static shifters, settled long before the latches close. At W 1 the input NMOS never
+* overcame the PMOS at slow_cold with 1.62 V against 5.5 V, so a rising control was lost.
+XLSR RUN RUNU RUNUB VDD VDDH VSS kaosa_lshift wn=4 wp=0.42
+XLSS SEL SELU SELUB VDD VDDH VSS kaosa_lshift wn=4 wp=0.42
+XLSC CALM CALMU CALMUB VDD VDDH VSS kaosa_lshift wn=4 wp=0.42
 
 * LATCHES OPEN WHILE PHI1 IS LOW
 * Dynamic storage is enough because phase 1 lasts under 5 ns, and the control register
@@ -111,11 +112,12 @@ XIL TRACKING LIFTUP VDDH VSS kaosa_inv5 wn=0.42 wp=0.84
 * smallest switches, for the least charge injected into LIFT and VLIFT
 XMLU VLIFT LIFTUP LIFT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 XMLD LIFT TRACKING VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
-* VLIFT = 0.3 VDD, about 30 kohm over 12.6 kohm. The pedestal grows with the supplies,
-* and 0.3 VDD covers fast_hot with the least lift at slow_cold.
-XRLT VDD VLIFT VSS sky130_fd_pr__res_high_po_0p35 l=28
+* VLIFT = 0.111 VDDH, about 103 kohm over 12.9 kohm. The pedestal grows with the gate
+* swing, so the lift follows VDDH and not VDD. This is the 0.309 VDD of the first divider
+* wherever VDD and VDDH move together.
+XRLT VDDH VLIFT VSS sky130_fd_pr__res_high_po_0p35 l=102.5
 XRLB VLIFT VSS VSS sky130_fd_pr__res_high_po_0p35 l=12
-* about 33 fF against 8.9 kohm, so VLIFT has settled again long before M2 opens
+* about 33 fF against 11.5 kohm, so VLIFT has settled again long before M2 opens
 XCL VLIFT VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends kaosa_gate
@@ -141,7 +143,7 @@ XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 p
 .ends kaosa_nor18
 
 * Cross-coupled shifter. The input pair must win against the cross-coupled PMOS at
-* 1.62 V against 4.5 V at slow_cold, so the PMOS are weak.
+* 1.62 V against 5.5 V at slow_cold, so the PMOS are weak.
 .subckt kaosa_lshift IN OUT OUTB VDD VDDH VSS wn=1 wp=0.42
 XINV IN INB VDD VSS kaosa_inv18 wn=0.42 wp=0.84
 XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.6} as={wn*0.6} pd={2*wn+1.2} ps={2*wn+1.2}
