@@ -14,25 +14,27 @@ build/rtl/kaosa_ctrl.vvp: rtl/kaosa_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # GENERATED DECKS
-# benches/whole.sp, dc.sp and sat.sp are written from the whole run's schedule,
-# and benches/enable.sp from its own.
+# benches/whole.sp, dc.sp, sat.sp and source.sp are written from the whole run's
+# schedule, and benches/enable.sp from its own.
 decks:
 	tclsh benches/whole/generate.tcl
 	tclsh benches/dc/generate.tcl
 	tclsh benches/sat/generate.tcl
 	tclsh benches/enable/generate.tcl
+	tclsh benches/source/generate.tcl
 
 # TESTS
 # The committed decks must equal what their generators write now.
 test: rtl
 	tclsh tests/tcl/all.tcl
 	mkdir -p build/decks
-	cp benches/whole.sp benches/dc.sp benches/sat.sp benches/enable.sp build/decks/
+	cp benches/whole.sp benches/dc.sp benches/sat.sp benches/enable.sp benches/source.sp build/decks/
 	$(MAKE) --no-print-directory decks
 	diff build/decks/whole.sp benches/whole.sp
 	diff build/decks/dc.sp benches/dc.sp
 	diff build/decks/sat.sp benches/sat.sp
 	diff build/decks/enable.sp benches/enable.sp
+	diff build/decks/source.sp benches/source.sp
 
 # SIGN-OFF
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every miss is pending.
