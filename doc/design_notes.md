@@ -254,3 +254,32 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
 - The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
 - hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
+
+## Source impedance of the probed node
+
+The pedestal that M1 leaves on HOLD1 depends on the probed node as well as on the level, because the node takes part of M1's channel and overlap charge while the gate falls and is still connected to HOLD1 until M1 cuts off. The calibration source of the bitline probes (1.96 kohm on 102 fF inside the probe) is matched to a bitline. The source bench measures what is left on other nodes.
+
+In benches/source.sp probe 0 is calibrated as in the dc bench (eight VCAL levels from -0.1 V to 2.1 V, graded holds, the cubic and r(V) of kaosa::calibrate). It then tracks its node at 2.0, 1.7, 1.3, 0.9, 0.5 and 0.1 V, each held 12 cycles, and each level is rebuilt from its last two readings. The node is driven through 0.2, 2 or 20 kohm onto 100 fF or 30 fF. The six cases are six transients of one deck, each with its own calibration, and the post prints each case's worst error and the worst of all as source_error_mv. A project row holds it to the specification's 10 mV at typical.
+
+| Error at the input, mV (source bench, signoff sim, typical, schematic) | 2.0 V | 1.7 V | 1.3 V | 0.9 V | 0.5 V | 0.1 V | Worst |
+|---|---|---|---|---|---|---|---|
+| 200 ohm on 100 fF | -0.42 | -2.13 | +2.16 | +2.76 | +1.07 | +2.14 | +2.76 |
+| 2 kohm on 100 fF | -0.96 | -2.54 | +0.94 | +1.05 | -0.97 | -1.00 | -2.54 |
+| 20 kohm on 100 fF | +1.25 | +1.34 | +3.62 | +3.74 | +1.54 | +2.05 | +3.74 |
+| 200 ohm on 30 fF | -1.21 | -2.94 | +0.94 | +1.12 | -0.23 | +0.00 | -2.94 |
+| 2 kohm on 30 fF | -4.82 | -7.70 | -5.51 | -7.90 | -12.53 | -14.84 | -14.84 |
+| 20 kohm on 30 fF | -4.83 | -8.07 | -7.01 | -9.73 | -14.79 | -18.64 | -18.64 |
+
+A positive error means that the node reads high. source_error_mv is 18.64 mV, so the row is not met. Every node of 100 fF reads within 3.8 mV whatever its driver, and so does a 30 fF node behind 200 ohm. A 30 fF node behind 2 or 20 kohm reads low, by more as the level falls, because at low levels M1 cuts off later in its gate's fall, when more of its charge has gone into the node. The shape shared by every row (negative at 1.7 V, positive at 0.9 to 1.3 V) is the cubic's own residual. The datasheet should give this table and state that the calibrated DC error holds within 10 mV for nodes of 100 fF or more, and for smaller nodes only when they are driven through a few hundred ohms.
+
+The mechanism shows in the node itself. In the first attempt below, whose deck also saved the node, the node sitting at 0.1 V fell by about 10 mV behind 200 ohm on 100 fF, 55 mV behind 2 kohm on 30 fF and 91 mV behind 20 kohm on 30 fF while M1's gate fell, and HOLD1 stayed connected to it until M1 cut off. A small node behind a weak driver cannot replace that charge within the gate's fall of about 40 ps, so part of its dip is held with the sample.
+
+We made three attempts in scratch copies of the core, the first two with bottom-plate sampling, in which C1's bottom-plate switch opens before M1. Each run calibrated probe 0 as the bench does and tracked three of the six nodes (source bench, signoff sim, typical, schematic).
+
+1. A second pull-down in series with LIFT's, next to C1 and gated by a light copy of phase 1 (PHI1E, one inverter from PHI1X), opened the bottom plate 115 ps before M1's gate began to fall. The worst errors were +5.48 mV on 200 ohm and 100 fF, -12.09 mV on 2 kohm and 30 fF and -23.74 mV on 20 kohm and 30 fF, against +2.76, -14.84 and -18.64 mV without it. HOLD1 still fell by 0.38 V as M1 opened, with the floating LIFT falling 0.25 V beside it, so LIFT's own junctions and overlaps are about half of C1 and the bottom plate does not isolate C1's charge. The floating bottom plate also leaves HOLD1 the side with the higher impedance, so more of M1's charge goes into the node, which is the wrong way for a weak driver. The bottom-plate switch's own charge took LIFT to -0.27 V and pulled the 20 kohm node 17 mV down before M1 opened.
+2. The same switch gated from PHI1UB through a weak inverter, meant to open earlier with a slower edge, opened with M1 instead of before it (PHI1E crossed 0.7 V 6 ps after M1's gate began to fall). It gave +4.94 mV on 200 ohm and 100 fF and -12.68 mV on 2 kohm and 30 fF, and the 20 kohm case was not run. It therefore does not test bottom-plate sampling.
+3. Without bottom-plate sampling, probe 0's calibration capacitor was reduced from 7 um to 5.5 um a side (about 64 fF), to move the matched node between 100 fF and 30 fF. The 100 fF nodes then read +6.08 mV (200 ohm) and +6.25 mV (20 kohm) at worst, about 3 to 4 mV higher at 0.1 V. The node of 20 kohm on 30 fF read -14.58 mV at 0.1 V against -18.64 mV, so the worst of these three nodes was 14.58 mV. A smaller capacitor would move the 100 fF nodes, and with them the bitline, further from zero.
+
+At 0.1 V the six nodes spread from +2.14 mV to -18.64 mV, 20.8 mV in all. A calibration source moves every node by about the same amount (attempt 3), so none can bring all six within 10 mV at that level, and the bitline, which the probe is matched to, would lose the most. Bottom-plate sampling cannot remove the spread here either, because the sample is read as the charge of HOLD1 with the bottom plate driven, not as the charge across C1. The error is set by M1's charge against the node's own capacitance, and M1 is already of minimum size. The row stays unmet at 18.64 mV, and none of these changes is in the cells.
+
+The source bench took 2282 CPU seconds at typical for its six transients of 186 sampling cycles, 1116 in all, measured while the machine ran seven other simulations. The dc bench took 1512 CPU seconds for its 732 cycles in the same conditions (user and system time of signoff sim, dc_error_mv 3.00 mV), so the source bench costs about 1.5 dc benches. Each case repeats the calibration, which is 112 of its 186 cycles. Calibrating once and tracking the other five nodes from a short preset would take the bench to about 590 cycles.
