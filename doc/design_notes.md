@@ -272,11 +272,11 @@ In benches/source.sp probe 0 is calibrated as in the dc bench (eight VCAL levels
 
 A positive error means that the node reads high. source_error_mv is 18.64 mV, so the row is not met. Every node of 100 fF reads within 3.8 mV whatever its driver, and so does a 30 fF node behind 200 ohm. A 30 fF node behind 2 or 20 kohm reads low, by more as the level falls, because at low levels M1 cuts off later in its gate's fall, when more of its charge has gone into the node. The shape shared by every row (negative at 1.7 V, positive at 0.9 to 1.3 V) is the cubic's own residual. The datasheet should give this table and state that the calibrated DC error holds within 10 mV for nodes of 100 fF or more, and for smaller nodes only when they are driven through a few hundred ohms.
 
-The mechanism shows in the node itself. In the first attempt below, whose deck also saved the node, the node sitting at 0.1 V fell by about 10 mV behind 200 ohm on 100 fF, 55 mV behind 2 kohm on 30 fF and 91 mV behind 20 kohm on 30 fF while M1's gate fell, and HOLD1 stayed connected to it until M1 cut off. A small node behind a weak driver cannot replace that charge within the gate's fall of about 40 ps, so part of its dip is held with the sample.
+The mechanism shows in the node itself. In a scratch copy of the bench that also saved the node and HOLD1 (present cells, two of the nodes, same errors as the bench), the node sitting at 0.1 V fell by 10 mV behind 200 ohm on 100 fF and by 77 mV behind 20 kohm on 30 fF while M1's gate fell, and HOLD1 stayed connected to it until M1 cut off. After the lift HOLD1 held 332.3 mV on the first node and 312.5 mV on the second, 19.8 mV apart. A small node behind a weak driver cannot replace that charge within the gate's fall of about 40 ps, so part of its dip is held with the sample.
 
 We made three attempts in scratch copies of the core, the first two with bottom-plate sampling, in which C1's bottom-plate switch opens before M1. Each run calibrated probe 0 as the bench does and tracked three of the six nodes (source bench, signoff sim, typical, schematic).
 
-1. A second pull-down in series with LIFT's, next to C1 and gated by a light copy of phase 1 (PHI1E, one inverter from PHI1X), opened the bottom plate 115 ps before M1's gate began to fall. The worst errors were +5.48 mV on 200 ohm and 100 fF, -12.09 mV on 2 kohm and 30 fF and -23.74 mV on 20 kohm and 30 fF, against +2.76, -14.84 and -18.64 mV without it. HOLD1 still fell by 0.38 V as M1 opened, with the floating LIFT falling 0.25 V beside it, so LIFT's own junctions and overlaps are about half of C1 and the bottom plate does not isolate C1's charge. The floating bottom plate also leaves HOLD1 the side with the higher impedance, so more of M1's charge goes into the node, which is the wrong way for a weak driver. The bottom-plate switch's own charge took LIFT to -0.27 V and pulled the 20 kohm node 17 mV down before M1 opened.
+1. A second pull-down in series with LIFT's, next to C1 and gated by a light copy of phase 1 (PHI1E, one inverter from PHI1X), opened the bottom plate 115 ps before M1's gate began to fall. The worst errors were +5.48 mV on 200 ohm and 100 fF, -12.09 mV on 2 kohm and 30 fF and -23.74 mV on 20 kohm and 30 fF, against +2.76, -14.84 and -18.64 mV without it. HOLD1 still fell by 0.38 V as M1 opened, with the floating LIFT falling 0.25 V beside it, so LIFT's own junctions and overlaps are about half of C1 and the bottom plate does not isolate C1's charge. The floating bottom plate also leaves HOLD1 the side with the higher impedance, so more of M1's charge goes into the node, which is the wrong way for a weak driver. The bottom-plate switch's own charge took LIFT to -0.27 V and pulled the 20 kohm node 17 mV down before M1 opened, and that node's dip grew to 91 mV (55 mV behind 2 kohm on 30 fF).
 2. The same switch gated from PHI1UB through a weak inverter, meant to open earlier with a slower edge, opened with M1 instead of before it (PHI1E crossed 0.7 V 6 ps after M1's gate began to fall). It gave +4.94 mV on 200 ohm and 100 fF and -12.68 mV on 2 kohm and 30 fF, and the 20 kohm case was not run. It therefore does not test bottom-plate sampling.
 3. Without bottom-plate sampling, probe 0's calibration capacitor was reduced from 7 um to 5.5 um a side (about 64 fF), to move the matched node between 100 fF and 30 fF. The 100 fF nodes then read +6.08 mV (200 ohm) and +6.25 mV (20 kohm) at worst, about 3 to 4 mV higher at 0.1 V. The node of 20 kohm on 30 fF read -14.58 mV at 0.1 V against -18.64 mV, so the worst of these three nodes was 14.58 mV. A smaller capacitor would move the 100 fF nodes, and with them the bitline, further from zero.
 
