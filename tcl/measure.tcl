@@ -1,6 +1,6 @@
 namespace eval kaosa {
     namespace export crossing rise_time rms_error worst count_mismatch
-    namespace export calibration_difference edge_counts
+    namespace export calibration_difference edge_counts step_response synchronous_error
 }
 
 # CROSSINGS
@@ -219,4 +219,80 @@ proc kaosa::edge_counts {edges start step count} {
         }
     }
     return $counts
+}
+
+# STEP RESPONSE
+# Readings of a probe whose input stepped by step volts, from the last reading
+# before the step. Returns {slope r}: the settled change of the reading per volt,
+# and the ratio of the second to the first remaining distance from the last reading.
+proc kaosa::step_response {readings step} {
+    if {![IsNumber $step] || $step == 0.0} {
+        Refuse measure "step '$step' is not a finite non-zero number"
+    }
+    if {[catch {llength $readings} size] || $size < 4} {
+        Refuse measure "a step response needs at least 4 readings"
+    }
+    foreach v $readings {
+        if {![IsNumber $v]} {
+            Refuse measure "reading '$v' is not a finite number"
+        }
+    }
+    set settled [lindex $readings end]
+    set first [expr {$settled - [lindex $readings 1]}]
+    set second [expr {$settled - [lindex $readings 2]}]
+    set change [expr {$settled - [lindex $readings 0]}]
+    set last [expr {$settled - [lindex $readings end-1]}]
+    if {$change == 0.0 || abs($first) >= abs($change) || $first * $change <= 0.0
+            || abs($last) > 0.01 * abs($change)} {
+        Refuse measure "the readings do not settle towards the step"
+    }
+    set r [expr {$second / $first}]
+    if {$r < 0.0 || $r >= 1.0} {
+        Refuse measure "r $r lies outside 0 to 1"
+    }
+    list [expr {$change / $step}] $r
+}
+
+# ERROR OF ONE RUN AGAINST ANOTHER
+# busy and idle are readings of the same samples. The difference is taken to the
+# input through slope, both as held and after the charge-sharing inverse with r.
+# Returns a dict of held_peak, held_rms, rebuilt_peak and rebuilt_rms in volts.
+proc kaosa::synchronous_error {busy idle slope r} {
+    if {![IsNumber $slope] || $slope == 0.0} {
+        Refuse measure "slope '$slope' is not a finite non-zero number"
+    }
+    if {![IsNumber $r] || $r < 0.0 || $r >= 1.0} {
+        Refuse measure "r '$r' lies outside 0 to 1"
+    }
+    if {[catch {llength $busy} size] || [catch {llength $idle} other]} {
+        Refuse measure "readings are not lists"
+    }
+    if {$size != $other} {
+        Refuse measure "$size readings against $other"
+    }
+    if {$size < 2} {
+        Refuse measure "$size readings, at least 2 are needed"
+    }
+    set held {}
+    foreach a $busy b $idle {
+        if {![IsNumber $a] || ![IsNumber $b]} {
+            Refuse measure "reading '$a' or '$b' is not a finite number"
+        }
+        lappend held [expr {($a - $b) / $slope}]
+    }
+    set rebuilt {}
+    foreach before [lrange $held 0 end-1] now [lrange $held 1 end] {
+        lappend rebuilt [expr {($now - $r * $before) / (1.0 - $r)}]
+    }
+    set result {}
+    foreach name {held rebuilt} {
+        set values [set $name]
+        set squares 0.0
+        foreach v $values {
+            set squares [expr {$squares + $v * $v}]
+        }
+        dict set result ${name}_peak [expr {abs([worst $values])}]
+        dict set result ${name}_rms [expr {sqrt($squares / [llength $values])}]
+    }
+    return $result
 }

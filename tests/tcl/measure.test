@@ -197,4 +197,75 @@ test edges-1.7 {a count that is not a positive integer is refused} -body {
     kaosa::edge_counts {1 2} 0 10 0
 } -returnCodes error -match glob -result {measure refused: count '0'*}
 
+# STEP RESPONSE
+
+# readings from one before a step of the input to twelve after it
+proc stepReadings {before slope step r} {
+    set change [expr {$slope * $step}]
+    set readings [list $before]
+    for {set k 1} {$k <= 12} {incr k} {
+        lappend readings [expr {$before + $change * (1.0 - $r ** $k)}]
+    }
+    return $readings
+}
+
+test step-1.1 {slope and r of a rising step} -body {
+    lassign [kaosa::step_response [stepReadings 0.020 0.007 0.1 0.58] 0.1] slope r
+    list [expr {abs($slope - 0.007) < 2e-5}] [expr {abs($r - 0.58) < 0.003}]
+} -result {1 1}
+
+test step-1.2 {a reading that falls as the input rises gives a negative slope} -body {
+    lindex [kaosa::step_response [stepReadings 0.030 -0.007 0.1 0.4] 0.1] 0
+} -match within -result {-0.007 2e-5}
+
+test step-1.3 {readings in reverse order are refused} -body {
+    kaosa::step_response [lreverse [stepReadings 0.020 0.007 0.1 0.58]] 0.1
+} -returnCodes error -match glob -result {measure refused: *}
+
+test step-1.4 {a garbled reading is refused} -body {
+    kaosa::step_response {0.02 0.021 x 0.0215 0.0216} 0.1
+} -returnCodes error -match glob -result {measure refused: reading 'x'*}
+
+test step-1.5 {too few readings are refused} -body {
+    kaosa::step_response {0.02 0.021 0.0215} 0.1
+} -returnCodes error -match glob -result {measure refused: a step response needs*}
+
+# ERROR OF ONE RUN AGAINST ANOTHER
+
+# idle readings at 20 mV, busy ones moved by slope times the given input errors
+proc busyReadings {errors slope} {
+    lmap e $errors {expr {0.020 + $slope * $e}}
+}
+
+test synchronous-1.1 {one held error of 3 mV, held and rebuilt with r 0.5} -body {
+    set result [kaosa::synchronous_error [busyReadings {0 0.003 0 0} 0.007] {0.02 0.02 0.02 0.02} 0.007 0.5]
+    lmap name {held_peak held_rms rebuilt_peak rebuilt_rms} want {0.003 0.0015 0.006 0.0038730} {
+        expr {abs([dict get $result $name] - $want) < 1e-6}
+    }
+} -result {1 1 1 1}
+
+test synchronous-1.2 {the worst held error is found low then high} -body {
+    dict get [kaosa::synchronous_error [busyReadings {0 -0.004 0.002 0} 0.007] {0.02 0.02 0.02 0.02} 0.007 0.5] held_peak
+} -match within -result {0.004 1e-6}
+
+test synchronous-1.3 {the worst held error is found high then low} -body {
+    dict get [kaosa::synchronous_error [busyReadings {0 0.002 -0.004 0} 0.007] {0.02 0.02 0.02 0.02} 0.007 0.5] held_peak
+} -match within -result {0.004 1e-6}
+
+test synchronous-1.4 {a negative slope gives the same size of error} -body {
+    dict get [kaosa::synchronous_error [busyReadings {0 0.003 0 0} -0.007] {0.02 0.02 0.02 0.02} -0.007 0.5] held_peak
+} -match within -result {0.003 1e-6}
+
+test synchronous-1.5 {runs of different length are refused} -body {
+    kaosa::synchronous_error {0.02 0.02 0.02} {0.02 0.02} 0.007 0.5
+} -returnCodes error -match glob -result {measure refused: 3 readings against 2}
+
+test synchronous-1.6 {a garbled reading is refused} -body {
+    kaosa::synchronous_error {0.02 nan 0.02} {0.02 0.02 0.02} 0.007 0.5
+} -returnCodes error -match glob -result {measure refused: reading*}
+
+test synchronous-1.7 {r of 1 is refused} -body {
+    kaosa::synchronous_error {0.02 0.02} {0.02 0.02} 0.007 1.0
+} -returnCodes error -match glob -result {measure refused: r '1.0'*}
+
 cleanupTests
