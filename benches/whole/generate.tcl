@@ -27,8 +27,11 @@ foreach segment [dict get $plan segments] {
         lassign $level v n
         lappend vcal [whole::vcal_time $n] $v
     }
-    lappend vcal [whole::vcal_time [lindex [dict get $segment precharge] 0]] $high
-    lappend cal [whole::control_time [dict get $segment track]] 0
+    # CAL falls with VCAL back at VDD, and the register keeps CALM for its preset
+    # cycles, which are the precharge.
+    set precharge [lindex [dict get $segment precharge] 0]
+    lappend vcal [whole::vcal_time $precharge] $high
+    lappend cal [whole::control_time $precharge] 0
 }
 
 # ADDRESS
