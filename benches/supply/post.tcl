@@ -14,7 +14,7 @@ read_waves [file join $folder supply.txt] {time iout idle dout vss vddh vdd_core
 
 # SAMPLES OF THE RUN
 # Cycles 20 to 119 are recorded at 1.0 V, after the hold nodes have settled from the
-# operating point. The quiet node steps to 1.1 V before the track phase of cycle 121.
+# operating point. The quiet node steps to 1.1 V before the track phase of cycle 120.
 set first 20
 set samples 100
 set step_cycle 120
@@ -29,7 +29,7 @@ for {set n $first} {$n < $first + $samples} {incr n} {
     lappend quiet [at idle $t]
 }
 set response {}
-for {set n [expr {$step_cycle - 1}]} {$n <= $step_cycle + 12} {incr n} {
+for {set n [expr {$step_cycle - 1}]} {$n <= $step_cycle + 10} {incr n} {
     set t [whole::read_time $n]
     if {$t > [lindex $times end]} { fail "the run ends before sample $n" }
     lappend response [at idle $t]
