@@ -254,3 +254,21 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
 - The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
 - hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
+
+## Shared supplies
+
+The supply bench (benches/supply.sp) puts two copies of the die behind package and grid impedance and feeds both from the same board supplies. Every supply pad is reached through 2.5 mm of 25 um gold bond wire, taken as 2.5 nH and 0.15 ohm (the usual 1 nH/mm, and the resistivity of gold). A met5 trunk of 20 by 400 um (0.6 ohm) reaches the macro and splits into a ROM branch and a sampler branch of met4, 10 by 200 um (0.94 ohm each), at the sheet resistances of the kit's Magic technology file (29 and 47 mohm/sq). VDDH feeds the sampler alone. The ROM rows carry eight sky130_fd_sc_hd__decap_12 cells (about 57 fF each), and the core has no decoupling of its own. A 100 ohm resistor across each bond wire damps its ringing above about 6 GHz, where trap integration otherwise stalls on the ROM's clock edges.
+
+In both dies probe 0 samples a quiet node held at 1.0 V from the board through 1 kohm on 100 fF. One die reads rows 0 and 1 in turn, and the other has its ROM clock held low. The post takes the difference of the two dies' IOUT readings over 100 samples (one rebuilt ROM period), refers it to the input through the slope of a 0.1 V step applied in cycle 120, and inverts the charge-sharing recursion with r from the same step. The figure is the peak and the rms of that error, as held and as rebuilt, and the row supply_error holds the rebuilt peak to 5 mV at typical.
+
+The row is not met. At typical the rebuilt error is 31.8 mV peak and 6.47 mV rms, and the held error 17.7 mV peak and 3.60 mV rms, with a slope of -6.80 mV of IOUT a volt and r of 0.582 (supply bench, signoff sim, schematic, 54 CPU minutes). All 121 ROM reads checked in the record gave the right DOUT (supply_rom_errors = 0). Over the record the sampler's VSS moves by 79 mV peak to peak, VDDH by 67 mV and VDD by 45 mV, and the idle die's own VSS moves by about 60 mV, so most of the bounce comes from the sampler's own switching and cancels between the dies.
+
+The error does not come from the sampling instant. The worst samples are those read 0.25 to 2 ns after the ROM clock rises (17.7 mV held at 0.75 ns, -10.9 mV at 1.25 ns), and a smaller group follows the falling clock (6.4 mV at 5.25 ns). In a 60 ns and a 150 ns piece of the same deck (scratch, typical, schematic) the reading die's IOUT leaves the idle die's by up to 124 uV in the 2 ns after each rising ROM clock, by 70 uV after the falling clock and by 24 uV after the address change, and comes back within 9 uV of it 2.5 ns after each edge. In the same 2 ns the sampler's VSS moves 12 mV against VDDH. HOLD2, M4's source and the output mirror's input all move by 7 to 11 mV against VDDH at that instant, so M4 converts the bounce of VSS against VDDH at the read instant as if it were input. The charge-sharing inverse then multiplies the error by up to 2.4.
+
+We tried four mends on the 150 ns piece, whose reads fall 1.05 to 2.15 ns after the rising ROM clock, where the present circuit gives a worst IOUT difference of 76 uV. None is kept:
+- Decoupling in the core, 9.2 pF of cap_mim_m3_1 from VDDH to VSS and eight decap_12 cells on VDD, halved the bounce of the sampler's VSS (65 to 32 mV peak to peak) but raised the worst IOUT difference to 147 uV. The capacitor rings with the VDDH bond wire near 1 GHz and spreads the disturbance over the reads.
+- C2 taken to VDDH in place of VSS left the worst IOUT difference at 75 uV. HOLD2 then followed VDDH only in part, because M2's junction and M4's gate tie much of its capacitance elsewhere.
+- A separate sampler branch, with its own bond wire and trunk for VDD and VSS and joined to the ROM's branch through 1.88 ohm of grid, gave 36 uV, about 5 mV at the input as held.
+- The separate branch with the 9.2 pF decoupling behind 16 ohm of local interconnect, which damps the ring, gave 47.5 uV.
+
+The separate sampler branch is the only mend that helps, and it is a matter of the pad ring and the bench rather than of kaosa_core. Still, half of the error is left, and the inverse takes 5 mV held past the 5 mV row. The remaining path is the bounce of VSS against VDDH across M4's gate and source at the read instant. Candidates that we have not run are a converter whose gate and source capacitances and whose mirrors all refer to VDDH, and more bond wires on the sampler's own VSS branch.
