@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl decks test check demo clean
+.PHONY: all rtl decks test check demo studies clean
 
 all: rtl
 
@@ -46,13 +46,33 @@ check: test
 
 # DEMO
 # Rebuilds the bitline and sense enable at the typical corner and plots them.
-demo: rtl
+demo:
 	@command -v gnuplot >/dev/null || { echo "demo: installing gnuplot-nox"; \
 		apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
-	@echo "demo: simulating the whole circuit at the typical corner, about 50 CPU minutes"
-	signoff sim signoff/kaosa.toml whole --corner typical --samples 0 --out build/signoff/demo
+	@echo 'exit [catch {package require math::linearalgebra}]' | tclsh >/dev/null 2>&1 || { echo "demo: installing tcl and tcllib"; \
+		apt-get update -qq && apt-get install -y -qq tcl tcllib >/dev/null; }
+	@for tool in ngspice iverilog signoff; do \
+		command -v $$tool >/dev/null || { echo "demo: $$tool is missing, and comes with the machine's EDA tools"; exit 1; }; \
+	done
+	@echo "demo: compiling the control register"
+	@$(MAKE) --no-print-directory rtl
+	@echo "demo: simulating the whole circuit at the typical corner, about an hour on one core"
+	@signoff sim signoff/kaosa.toml whole --corner typical --samples 0 --out build/signoff/demo & \
+		run=$$!; minutes=0; \
+		while kill -0 $$run 2>/dev/null; do \
+			sleep 60; minutes=$$((minutes + 1)); \
+			kill -0 $$run 2>/dev/null && echo "demo: still simulating, $$minutes min so far"; \
+		done; \
+		wait $$run
 	@echo "demo: plotting the rebuilt bitline and sense enable"
 	tclsh benches/whole/plot.tcl build/signoff/demo/spec/whole/typical doc/rebuilt_typical.png
+
+# STUDIES
+# The shared-supply and source-impedance benches cost about 54 and 38 CPU minutes,
+# so they run here and not in CI. Their rows are in studies/*.toml.
+studies: rtl
+	signoff sim studies/supply.toml supply --corner typical --samples 0 --out build/studies/supply
+	signoff sim studies/source.toml source --corner typical --samples 0 --out build/studies/source
 
 clean:
 	rm -rf build

@@ -210,3 +210,45 @@ stands in signoff/pending.
      - whole.cpu_s_per_cycle and the CI wall time. At the configuration's
        setting with KLU the run costs 3.8 CPU seconds a cycle, about 50 CPU
        minutes against 20, so it is not yet covered.
+   * - C1
+     - One whole run costs 3.8 CPU seconds a cycle over 784 cycles, about 50
+       CPU minutes, and CI runs eight. A machine with two cores would need
+       about four hours for CI.
+     - high
+     - Levels held 10 to 20 cycles with r fitted over the whole sweep, no
+       wait for probe 0's phase. The profile in doc/design_notes.md shows
+       that the time points at the switching edges set the cost, and no
+       measured lever gives more than a third of it.
+     - whole.cpu_s_per_cycle and the CPU and wall time that .ci/run prints.
+       Not yet covered: the run is over its 12 CPU minutes (cpu_budget in
+       signoff/pending).
+   * - C2
+     - No figure includes readout noise. The 50 ohm termination alone gives
+       45 uV of kT/C noise a reading, and the calibration refused 5 uV on
+       9-cycle holds.
+     - high
+     - The noise bench gives 59.4 uV a reading at typical. The whole post
+       adds that noise over 64 scope averages, seeded, to every reading, and
+       the holds are graded so that the calibration accepts it.
+     - noise bench; whole.bitline_noisy_mv, project row bitline_noisy;
+       calibrate-4.1 and calibrate-4.2 in tests/tcl/calibrate.test.
+   * - C3
+     - At fast_hot with VDD 1.62 V and VDDH 5.5 V the hold floor falls to
+       51.7 mV, since VLIFT followed VDD. The control shifters were sized
+       against 4.5 V only.
+     - high
+     - VLIFT is 0.111 VDDH. The shifters' input NMOS are W 4.
+     - project rows hold_floor_low_core (fast_hot, VDD 1.62 V),
+       saturation_margin_low_rail (fast_hot, VDDH 4.5 V), control_levels and
+       control_slack (ctrl bench, slow_cold, 1.62 V against 5.5 V).
+   * - C4
+     - A probe enabled with CAL low closes C1 from near 0 V onto the floating
+       precharged bitline ahead of SE, and no run measured the sense margin.
+     - medium
+     - The register holds CALM for three cycles after a probe is selected
+       with CAL low or leaves calibration, with VCAL at the precharge level.
+       doc/kaosa_ctrl.md and the README give the enable sequence.
+     - enable bench at slow_cold, project rows enable_sense_margin and
+       enable_dout_errors; the planted fault
+       tests/faults/ctrl_preset_unused.patch fails the margin row; the logic
+       bench checks the preset.

@@ -16,32 +16,51 @@ KAOSA is an in-situ waveform sampler macro for SKY130 memory chips. Four probes 
                                            +--------------+
 ```
 
-A probe tracks its node on C1 during phase 1 and shares the charge with C2 in phase 2, so the hold node follows V2[n] = (1 - r) V1[n] + r V2[n-1]. The bottom plate of C1 is lifted by 0.3 VDD while the probe holds, so no hold node goes below ground at 0 V input. A degenerated PMOS turns V2 into a current, which is steered into the shared select mirror while the probe is selected and into a replica diode otherwise, and the output mirror carries it off chip. BEAT is the ROM clock's level at each sampling instant, from a kit flip-flop. Each sample is read late in its own transfer phase. Calibration fits a cubic to a DC sweep of VCAL through a replica switch and fits r against level over the whole sweep. Reconstruction inverts the cubic, then the recursion, and orders the samples in equivalent time against the rebuilt ROM clock.
+A probe tracks its node on C1 during phase 1 and shares the charge with C2 in phase 2, so the hold node follows V2[n] = (1 - r) V1[n] + r V2[n-1]. The bottom plate of C1 is lifted by 0.111 VDDH while the probe holds, so no hold node goes below ground at 0 V input. A degenerated PMOS turns V2 into a current, which is steered into the shared select mirror while the probe is selected and into a replica diode otherwise, and the output mirror carries it off chip. BEAT is the ROM clock's level at each sampling instant, from a kit flip-flop. Each sample is read late in its own transfer phase. Calibration fits a cubic to a DC sweep of VCAL through a replica switch and fits r against level over the whole sweep. Reconstruction inverts the cubic, then the recursion, and orders the samples in equivalent time against the rebuilt ROM clock.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-24), except the load, hold, beat and isolate figures, which come from the `make check` run of .ci/run in a clean clone of commit 97e6592, the same circuit and benches. The whole bench ran at the three corners and in the five mismatch samples at typical; the mismatch column gives the range over the samples. No figure comes from the extracted layout or the model, which are not built. The full list of what is open is signoff/pending, which CI prints.
+Every figure below is from the schematic (no layout is drawn yet), and no figure comes from the extracted layout or the model, which are not built. The whole, hold, sat, isolate and dc figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-25), the load, leak, power, sat at the corners' own rails, gm and beat figures from the clean-clone CI of 97e6592, and the others from the benches' own runs named in doc/design_notes.md. The full list of what is open is signoff/pending, which CI prints.
 
-| Row | Bench | Limit | typical | slow_cold | fast_hot | mismatch, 5 samples | Status |
-|---|---|---|---|---|---|---|---|
-| whole circuit, function failures | whole | 0 | 0 of 800 checks | 0 of 800 | 0 of 800 | 0 of 800 in each | met |
-| bitline error, rms | whole | 15 mV (typical), 30 mV | 1.91 mV | 1.66 mV | 4.17 mV | 1.78 to 2.32 mV | met |
-| SE rise time excess | whole | 300 ps | 102.4 ps | 111.3 ps | 106.9 ps | 64 to 113 ps | met |
-| calibrated DC error | dc | 10 mV | 2.90 mV | 2.62 mV | 2.45 mV | | met |
-| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | | met |
-| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | | met |
-| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.30 fF | 6.27 fF | | met |
-| leakage into a probed node | leak | 1 nA | | | 0.135 nA | | met (DC sweep; the transient is open) |
-| rail power, one probe at 0.1 V | power | 15 mW | 4.93 mW | | | | met |
-| saturation margin, M4 and select mirror | sat | 100 mV min | | 725 mV | 640 mV | | met (project row) |
-| control register bench, reset test | logic | 0 | 0 of 8453, 0 unknown | | | | met |
-| gm spread, sigma of 20 samples | gm | 3% | 0.80% | | | | stretch, met |
-| hold nodes above ground, 0 V input | hold | 50 mV min | 162.5 mV | 188.1 mV | 131.2 mV | | met (project row) |
-| beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | | met (project row) |
-| r, clock probe running against idle | isolate | 0.005 | 0.0036 | 0.0027 | 0.0129 | | open (project row) |
-| settled IOUT, clock probe running against idle | isolate | 2 uV | 4.6 uV | 3.9 uV | 9.3 uV | | open (project row) |
+| Row | Bench | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| whole circuit, function failures | whole | 0 | 0 of 902 checks | 0 of 902 | 0 of 902 | met |
+| bitline error, rms | whole | 15 mV (typical), 30 mV | 1.81 mV | 1.57 mV | 4.11 mV | met |
+| bitline error with readout noise, 64 averages | whole | 15 mV (typical) | 3.64 mV | 3.38 mV | 4.76 mV | met (project row) |
+| SE rise time excess | whole | 300 ps | 103.3 ps | 132.3 ps | 107.3 ps | met |
+| calibrated DC error | dc | 10 mV | 3.00 mV | | 2.88 mV | met |
+| hold nodes above ground, 0 V input | hold | 50 mV min | 162.7 mV | 187.0 mV | 131.1 mV, 131.3 mV at VDD 1.62 V | met (project rows) |
+| saturation margin, fast_hot at VDDH 4.5 V | sat | 100 mV min | | | 481.2 mV | met (project row) |
+| sense margin, probes enabled from a stale hold | enable | 100 mV min | | 105.9 mV | | met (project row) |
+| DOUT errors while probes are enabled | enable | 0 | | 0 | | met (project row) |
+| control levels at VDD 1.62 V, VDDH 5.5 V | ctrl | 0 | | 0 of 80 | | met (project row) |
+| control shifter slack at that pairing | ctrl | 1000 ps min | | 6378 ps | | met (project row) |
+| readout noise of one reading, at the input | noise | none | 8.67 mV | 7.66 mV | 8.87 mV | stretch |
+| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | met |
+| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | met |
+| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.30 fF | 6.27 fF | met |
+| leakage into a probed node | leak | 1 nA | | | 0.135 nA | met (DC sweep; the transient is open) |
+| rail power, one probe at 0.1 V | power | 15 mW | 4.93 mW | | | met |
+| saturation margin, M4 and select mirror | sat | 100 mV min | | 725 mV | 640 mV | met (project row) |
+| control register bench, reset test | logic | 0 | 0 of 8527, 0 unknown | | | met |
+| gm spread, sigma of 20 samples | gm | 3% | 0.80% | | | stretch, met |
+| beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | met (project row) |
+| r, clock probe running against idle | isolate | 0.005 | 0.0059 | | 0.0019 | open (project row) |
+| settled IOUT, clock probe running against idle | isolate | 2 uV | 4.9 uV | | 8.4 uV | open (project row) |
+| ROM-synchronous error, peak, rebuilt | supply (studies/) | 5 mV | 31.8 mV | | | open (project row, outside CI) |
+| DC error on 30 fF behind 20 kohm, worst node | source (studies/) | 10 mV | 18.6 mV | | | open (project row, outside CI) |
 
-The calibration levels run from -0.1 V to 2.1 V, because SE and the ROM clock dip up to 105 mV below ground just before they rise (doc/design_notes.md), so the VCAL source must reach -0.1 V. Every deck runs at trap integration with reltol 1e-4 and trtol 1, the setting that the convergence check in doc/design_notes.md accepts at typical, with the KLU solver. The whole run costs 3.8 CPU seconds a cycle over 784 cycles alone, about 50 CPU minutes, and 5.2 to 5.5 seconds a cycle when eight runs share the 8 cores, and .ci/run in a clean clone took 4538 s (76 minutes) of wall time, over the 60 allowed (cpu_budget in signoff/pending). Every calibration is accepted. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of the whole run at typical in the table against their nodes (plotted by benches/whole/plot.tcl). .ci/run prints its own wall time.
+The whole figures are from three runs at the three corners without mismatch samples, and the isolate figures from its runs at a 10 ps maximum step (see Convergence in the time step in doc/design_notes.md). The DC error figures are from the dc bench at typical and fast_hot. Against the figures before the holds were graded and the register got its preset (CI of 00b4f1a), the bitline error moved by 0.10, 0.09 and 0.06 mV and the SE rise excess by 0.9, 21.0 and 0.4 ps at typical, slow_cold and fast_hot, and the function checks went from 800 to 902 with the longer run.
+
+The calibration levels run from -0.1 V to 2.1 V, because SE and the ROM clock dip up to 105 mV below ground just before they rise (doc/design_notes.md), so the VCAL source must reach -0.1 V. Every deck runs at trap integration with reltol 1e-4 and trtol 1, with the KLU solver. The convergence check in doc/design_notes.md puts that setting within 0.66 mV of a tight reference at typical, and the maximum step of 100, 20 or 10 ps moves the dc and isolate readings by 1.0 to 1.4 mV at the input without a trend, so the tolerance and not the step sets the floor (convergence_check in signoff/pending). The whole run is 884 sampling cycles and costs about 4.4 CPU seconds a cycle, and about 7 a cycle when it shares the 8 cores with seven other simulations, against the 12 CPU minutes a run that a two-core machine needs (cpu_budget in signoff/pending). .ci/run prints its wall time and the CPU time of all that it ran. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of the whole run at typical against their nodes (plotted by benches/whole/plot.tcl).
+
+### Readout noise
+
+The noisy bitline figure adds seeded Gaussian noise to every IOUT reading of the whole run, calibration sweeps included, of the size that the noise bench gives for one reading (59.4 uV at typical) divided by the square root of the number of scope averages. The post's parameter `averages` in benches/whole/post.tcl is 64, and the row holds the figure to 15 mV at typical. A bench reading IOUT therefore needs 64 averages a reading for the calibration to accept its readings and for the bitline to be rebuilt within the specification.
+
+### Enable sequence
+
+To start acquisition on probe k, set VCAL to VDD, the precharge level of the bitlines, then set PSEL to k, set PEN and clear CAL in the same cycle (or clear CAL if probe k has just been calibrated). Keep VCAL at VDD for the three cycles that follow, while the register holds CALM on probe k and M3 brings C1 to VCAL. Those three readings and the next two are dropped. After a calibration sweep, VCAL must be back at VDD by the cycle in which CAL is cleared. doc/kaosa_ctrl.md gives the register's behaviour.
 
 ## Use
 
@@ -50,14 +69,15 @@ On a fresh machine, from the project's root:
     make demo     # rebuilds BL and SE at the typical corner, writes doc/rebuilt_typical.png
     make check    # the tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command, and CI runs it through `.ci/run`. It needs the sign-off command `signoff`, which is installed on these machines, with ngspice 45, Icarus Verilog 13, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason. `make demo` installs gnuplot (Debian's gnuplot-nox) if it is missing, and runs the whole bench at typical alone, about 50 CPU minutes.
+`make check` is the test command, and CI runs it through `.ci/run`. It needs the sign-off command `signoff`, which is installed on these machines, with ngspice 45, Icarus Verilog 13, tclsh 8.6 with tcllib, and the sky130A kit under PDK_ROOT. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason. `make demo` installs gnuplot (Debian's gnuplot-nox), tcl and tcllib if they are missing, and runs the whole bench at typical alone, about an hour on one core, printing a line every minute while it runs. `make studies` runs the shared-supply and source-impedance benches, and `make convergence` the time-step check, none of which CI runs.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | rtl/ | kaosa_ctrl.sv, the control register |
 | tcl/ | calibration, reconstruction and measurement (package kaosa) |
-| benches/ | ngspice decks and their Tcl posts; whole.sp and dc.sp are generated by benches/*/generate.tcl |
+| benches/ | ngspice decks and their Tcl posts; whole.sp, dc.sp, sat.sp, enable.sp and source.sp are generated by benches/*/generate.tcl |
+| studies/ | configurations and decks that CI does not run: time-step convergence, shared supplies, source impedance |
 | signoff/ | kaosa.toml, the locked limits and the pending list |
 | tests/ | tcltest files, sweep cases and the planted faults |
 | doc/ | design notes, review table, block notes |

@@ -26,7 +26,7 @@ M4 was first drawn at W 4 as planned. Its gate gave r = 0.63, and at that r a ho
 
 ### Hold above ground
 
-On its own, the pedestal of M1 and M3 takes HOLD1 0.30 to 0.45 V below the input, and at 0 V input both hold nodes sit below ground (HOLD1 -305 mV and HOLD2 -258 mV at typical), so the switches whose gates are at 0 V conduct from the hold node's side and the transfer bends at the bottom. We now lift the bottom plate of C1 after M1 or M3 opens. In each kaosa_gate the node LIFT is pulled to VSS while the probe tracks (an NMOS gated by TRACKING, the NAND of TRACKB and CALB) and to VLIFT when it holds (an NMOS gated by the inverse, one gate later). VLIFT is 0.3 VDD from a res_high_po divider of 30 and 12.6 kohm with a 4 x 4 um MIM. The lift does not depend on the level and is the same in calibration, so M1 and M3 stay exact replicas and the calibration removes the lift with the pedestal.
+On its own, the pedestal of M1 and M3 takes HOLD1 0.30 to 0.45 V below the input, and at 0 V input both hold nodes sit below ground (HOLD1 -305 mV and HOLD2 -258 mV at typical), so the switches whose gates are at 0 V conduct from the hold node's side and the transfer bends at the bottom. We now lift the bottom plate of C1 after M1 or M3 opens. In each kaosa_gate the node LIFT is pulled to VSS while the probe tracks (an NMOS gated by TRACKING, the NAND of TRACKB and CALB) and to VLIFT when it holds (an NMOS gated by the inverse, one gate later). VLIFT is 0.111 VDDH from a res_high_po divider of 103 and 12.9 kohm with a 4 x 4 um MIM (see Supply pairings). The lift does not depend on the level and is the same in calibration, so M1 and M3 stay exact replicas and the calibration removes the lift with the pedestal.
 
 C1 stays the only capacitor on the probed node, and its bottom plate is held at VSS while tracking, so the load is unchanged. LIFT falls as M1's gate rises, while the probed node already drives HOLD1.
 
@@ -45,7 +45,7 @@ The figures are from `signoff sim` runs of the named benches on the schematic, e
 | saturation margin | sat | | 766 mV | 808 mV |
 | rail power | power | 4.84 mW | 3.19 mW | |
 
-Note that HOLD1 still goes below ground for about 0.2 ns after M1 opens, before LIFT rises (edge_floor_mv). This is the break-before-make gap. We estimate that a switch at 0.3 V gate-source voltage moves a hold node by far less than a microvolt in it. The hold bench judges HOLD1 only while M1 is open, outside 0.4 ns before to 0.3 ns after M1 closes and 0.1 ns before to 0.4 ns after it opens. The four dividers draw about 0.15 mA from VDD.
+Note that HOLD1 still goes below ground for about 0.2 ns after M1 opens, before LIFT rises (edge_floor_mv). This is the break-before-make gap. We estimate that a switch at 0.3 V gate-source voltage moves a hold node by far less than a microvolt in it. The hold bench judges HOLD1 only while M1 is open, outside 0.4 ns before to 0.3 ns after M1 closes and 0.1 ns before to 0.4 ns after it opens. The four dividers draw about 0.17 mA from VDDH.
 
 With the lift, the step of the settled current from 0 V to 0.15 V is as large as mid-span, but the cubic fit is not better. We swept VCAL over 15 levels from 0 V to 2.1 V with probe 0 in calibration and fitted a cubic with kaosa::calibrate (scratch deck, schematic, 20 ps maximum time step, because an earlier lift driver gave 18.8 mV at 100 ps and 7.4 mV at 20 ps). The rms residual is 7.95 mV at typical, 6.06 mV at slow_cold and 5.47 mV at fast_hot, against 7.70, 3.70 and 17.1 mV without the lift. The residuals swing with turns near 0.3 V and 0.8 V of VCAL at typical (HOLD2 near 0.5 V and 1 V), so a cubic cannot follow them. Without the lift they swing as much, with turns near 0.4 V and 1.6 V. r is 0.578 to 0.602 at typical, 0.560 to 0.583 at slow_cold and 0.593 to 0.621 at fast_hot (same runs). The 2 mV target for the fit is not met.
 
@@ -203,7 +203,48 @@ The attempts on the budget of 12 CPU minutes a run are:
 2. Fewer devices. The largest cuts that keep the circuit's function, the idle probes' gates and the register, gave 8% and 7.5% on the 20-cycle piece.
 3. Solver settings. bypass saved 19 to 24% but moved IOUT by up to 4.4 uV (0.7 mV at the input), reltol 2e-4 saved 18% and moved it by 16 uV, and the settings at reltol 1e-3 took a half to a third of the time on the convergence deck but lie 10 to 99 mV from its reference (Simulator settings). KLU saves 20% and is kept. The ROM clock held low shows what the ROM's edges cost, but it is not a setting the run can use.
 
-Twelve CPU minutes over 884 cycles would need 0.8 CPU s a cycle, a fifth of today's cost, and no lever measured here gives more than a third. The budget stays open in signoff/pending with the whole bench's own figure (cpu_s_per_cycle). The levers not yet tried are one calibration sweep for all four probes with the selection rotating, which needs CALM on every probe at once and so a change to the register's R7 rule, and a phase generator with fewer cascaded edges.
+Twelve CPU minutes over 884 cycles would need 0.8 CPU s a cycle, a fifth of today's cost, and no lever measured here gives more than a third. The budget stays open in signoff/pending with the whole bench's own figure (cpu_s_per_cycle). The whole runs of 2026-12-25 at the three corners reported 7.07, 7.26 and 6.97 CPU seconds a cycle at typical, slow_cold and fast_hot (cpu_s_per_cycle, signoff sim, schematic), while three whole runs and five other simulations shared the 8 cores. The first 20 cycles of the same deck took 89.3 s with one other simulation beside it, and 86.6 s with the register's clock bridged as before, against 84.5 s at 00b4f1a, so the circuit's changes since then cost about 6% a cycle and the rest is the machine's load. Eight whole runs side by side, as CI runs them, cost about as much a cycle as these.
+
+Against the runs before the holds were graded and the register got its preset (CI of 00b4f1a, schematic), the bitline error moved by 0.10, 0.09 and 0.06 mV and the SE rise excess by 0.9, 21.0 and 0.4 ps at typical, slow_cold and fast_hot, and every function row stayed met with 902 checks instead of 800. The SE edge at slow_cold spans two samples 100 ps apart, and a shorter run moves where the samples fall on it, which we take to be the cause of the 21 ps. We have not run the old schedule on the new circuit to confirm it.
+
+The levers not yet tried are one calibration sweep for all four probes with the selection rotating, which needs CALM on every probe at once and so a change to the register's R7 rule, and a phase generator with fewer cascaded edges.
+
+## Readout noise
+
+The locked rows judge noiseless readings against the simulated node, but a bench reads IOUT through a 50 ohm termination with noise of its own. The noise bench (benches/noise.sp) holds probe 0 at 1.2 V, selected, into 50 ohm and 2 pF, and integrates the output noise of .noise from 100 kHz to 100 GHz. The kT/C of C1 and C2 is added by hand, since devices are silent in a transient and a clocked .noise is not available, so the figure is an estimate. It is referred to the input by the slope of the settled current against the held level, from a 0.2 V step in the same deck.
+
+| Figure (noise bench, signoff sim, schematic) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| noise of one reading at IOUT | 59.4 uV | 49.9 uV | 68.7 uV |
+| slope of IOUT against the input | 6.85 uV/mV | 6.52 uV/mV | 7.75 uV/mV |
+| noise referred to the input, one reading | 8.67 mV | 7.66 mV | 8.87 mV |
+
+At typical the termination alone gives 45.1 uV, its kT/C on 2 pF. The select mirror adds 36.1 uV, the kT/C of C2 6.8 uV, the degeneration resistor 3.4 uV and M4 1.7 uV. A reading is therefore set by the output network and the select mirror, not by the probe, and a larger output swing is the lever that would help: at a given load the termination's noise stays while the signal grows with the output mirror's gain.
+
+The whole bench's post (benches/whole/post.tcl) rebuilds every probe a second time with seeded Gaussian noise added to every IOUT reading, calibration sweeps included. The noise is 59.4 uV over the square root of the number of scope averages, 64 in the post (`averages`), so 7.4 uV a reading. It prints the bitline rebuilt from those readings as bitline_noisy_mv, which a project row holds to 15 mV at typical. The locked rows keep the noiseless figures.
+
+With the graded holds every calibration accepted the noisy readings, and the bitline was rebuilt to 3.64 mV rms at typical, 3.38 mV at slow_cold and 4.76 mV at fast_hot, against 1.81, 1.57 and 4.11 mV from the same readings without noise (whole bench, signoff sim, schematic, seed 1).
+
+The first calibration refused the noise of 64 averages. With 9-cycle holds the settling test of a level moves by 1 mV or more when r moves by two standard errors, and the noise of a few microvolts widens that error. The holds are now graded from 10 cycles at the bottom of the sweep to 15 at the top, where the transfer is steepest and the noise weighs most, with 20 at the first level, which steps about 1.9 V from the preset. In tests/tcl/calibrate.test the probe model takes those holds with the whole run's noise under ten seeds, with the worst settling lag 0.58 mV (calibrate-4.1), and refuses the same noise on 9-cycle holds (calibrate-4.2). A ramp rebuilt in the model with the noise lies 5.47 mV rms from its node (calibrate-4.3), against the 5 mV that the test expects, and stays a listed miss. The noise of one averaged reading gives about 3 mV at the input through the charge-sharing inverse, and the model's transfer is flatter near 2 V.
+
+## Enable from a stale hold
+
+A probe that has been idle, or has just ended a calibration sweep at -0.1 V, holds C1 near 0 V or below. When its M1 first closes on the bitline, which floats at its precharge level ahead of SE, C1 takes charge from the line and the sense margin falls. The enable bench (benches/enable.sp) enables probe 0 and then probe 1 with CAL low, once after 1 us idle and once straight after a sweep that ended at -0.1 V, each with its first closing of M1 150 ps before SE, at slow_cold where the ROM's margin is least. It prints the worst BL - BLREF at SE over the reads of 1 and of 0, and the DOUT errors.
+
+| Figure (enable bench, signoff sim, schematic, slow_cold) | Margin |
+|---|---|
+| without a preset (tests/faults/ctrl_preset_unused.patch) | 82.1 mV |
+| register preset of 2 cycles | 109.7 mV |
+| register preset of 3 cycles, as built | 105.9 mV |
+| steady kick of a read of 0 after a read of 1 | 11.3 mV |
+
+A first closing without a preset cost 33 to 40 mV of margin. The register now holds CALM for three cycles after a probe is selected with CAL low, or after CAL falls, so M3 brings C1 to VCAL at the precharge level before M1 tracks (doc/kaosa_ctrl.md). The two rows, a margin of at least 100 mV and no DOUT error at slow_cold, are met with 0 DOUT errors, and the preset fault is caught by the margin row. Two preset cycles gave a larger worst margin in this bench, but a first closing still cost 5.7 mV against a steady one, so three are kept. At typical and fast_hot M1 first closes after SE in the bench's timing, so those corners do not exercise the kick. The ROM's own margin at fast_hot on reads of 1 is 106.2 mV, close to the 100 mV budget without any probe (enable bench, fast_hot). The enable run costs about 3.9 CPU minutes.
+
+## Supply pairings
+
+The lift of C1 offsets the pedestal of M1 and M3, which grows with the 5 V gate swing, but VLIFT first came from VDD. At fast_hot with VDD at 1.62 V and VDDH at 5.5 V the hold floor fell to 51.7 mV, against 131.2 mV at 1.98 V (hold bench at `--at vdd=1.62`, signoff sim, schematic). VLIFT is now 0.111 VDDH, the same 0.309 VDD wherever the supplies move together, and the floor at that pairing is 130.9 mV. A project row holds it at fast_hot with VDD 1.62 V, and the saturation row at fast_hot with VDDH 4.5 V, where the specification draws its saturation curve, gives 481.2 mV.
+
+The RUN, SEL and CALM shifters had input NMOS of W 1, which never overcame the cross-coupled PMOS at slow_cold with VDD at 1.62 V against VDDH at 5.5 V, so a rising control was lost. Their input NMOS are now W 4. The ctrl bench (benches/ctrl.sp) drives probe 0's RUN, SEL and CALM through eleven states and checks the latched 5 V gate levels at that pairing. It gives 0 wrong levels in 80 checks and 6378 ps from a shifter settling to its latch closing (signoff sim, schematic), against rows of 0 and 1000 ps.
 
 ## Bitline capacitance and the probe's load
 
@@ -234,6 +275,10 @@ The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spa
 - That deck also selected probe 0 in cycle 11, when its hold node was still settling from the operating point by 3.6 mV a cycle, so the step on selection could not be read. Selection is now in cycle 17.
 - At reltol 1e-4 the readings of probe 0 are still disturbed by 20 to 50 uV of IOUT where its sampling instant meets an edge of the bench's ROM clock, even with that clock disconnected from the core. The isolate targets (r within 0.005, 2 uV) are unmet at typical and fast_hot for this reason. A run at reltol 1e-4 with method=gear and 100 ps steps showed the same disturbance.
 
+- The register's preset first ended a cycle early in the whole circuit, though the logic bench passed. CLKS reached the co-simulated register through a bridge with an unknown band between 0.85 and 0.95 V, and Icarus takes both 0 to x and x to 1 as a posedge, so every edge of CLKS clocked the register twice. CLKS now has a bridge of its own with one threshold at 0.9 V.
+- The first lift came from 0.3 VDD, so at fast_hot with VDD at 1.62 V against VDDH at 5.5 V the hold floor fell to 51.7 mV. VLIFT now follows VDDH (see Supply pairings).
+- The RUN, SEL and CALM shifters at W 1 lost every rising control at slow_cold with VDD at 1.62 V against VDDH at 5.5 V. Their input NMOS are now W 4 (see Supply pairings).
+
 The ROM column's own failures are in doc/rom_column.md, and those of the control register in doc/kaosa_ctrl.md.
 - In the whole circuit (make check, schematic) the calibrations measured r of 0.67 to 0.75 at some levels, against 0.57 to 0.62 for the core alone in the dc bench, so 14-cycle holds were refused on probe 1 at typical, on probes 1 and 2 at slow_cold and on probes 0 and 1 at fast_hot. At fast_hot the 2.1 V level of probe 2 and the 0 V level in the dc bench did not settle at all (ratio just above 1). The SE and clock probes, whose nodes sit at 0 V for half the period, gave currents up to 50 uV of IOUT past the end of the calibrated span, beyond its 5 mV margin, and were refused. With no rebuilt clock no waveform is judged, so bitline_error and se_rise_excess are not measured yet. We have not yet separated how much of the scatter in r is numerical (reltol 1e-3 on IOUT) and how much is coupling from the ROM's activity into the hold nodes. In mismatch sample 3 at typical only the SE probe was refused, and the chain worked end to end: the bitline was rebuilt to 7.15 mV rms and the reference bitline to 7.43 mV rms over 100 samples each, and the rebuilt clock's fall came 16 ps early (whole bench, schematic). This is the first recorded attempt on the function rows.
 
@@ -245,15 +290,6 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - With the calibration sources and the lift timed from PHI1H, the whole run at typical at the configuration's setting accepted every calibration (cubic residuals 1.40 to 1.63 mV rms) and refused no data. It read all 791 ROM reads correctly, held one BEAT in each of 4 beat periods, rebuilt the bitline to 1.76 mV rms and the reference bitline to 1.81 mV rms, put the SE crossings within 10 ps and the clock's fall within 2 ps, and gave an SE rise excess of 102.5 ps, so 0 failures of 800 checks (whole bench, signoff sim, schematic, 3.82 CPU seconds a cycle). This is the third recorded attempt on the function rows, and the first that meets them at typical. The same run with 102 fF sources on every probe still refused the SE and clock probes.
 
 - In CI of the commit before the calibration span was widened, the whole run met every function row at typical, at fast_hot and in mismatch samples 1, 2, 3 and 5, but the SE probe refused its data at slow_cold and in mismatch sample 4 (798 of 800 checks, one failure each). The static pedestal was not the cause: in a scratch deck of the core at DC the SE probe's tracked and calibrated currents at 0 V differed by +11, +23 and -29 uV of IOUT at typical, slow_cold and fast_hot, under 4.2 mV at the input. The cause is the node itself. SE and the ROM clock dip below ground just before they rise, through the Miller coupling of their drivers: SE by 41 mV at typical, 105 mV at slow_cold and 52 mV in sample 4, CLKI by 43 to 59 mV (whole bench, schematic). The probe samples the dip faithfully, and at slow_cold sample 74 read 20.889 mV of IOUT against 20.838 mV at the calibrated 0 V end. At the cubic's slope of about 6.8 uV of IOUT a millivolt that is about 7.5 mV below 0 V, beyond the 5 mV margin, so the probe was refused. The eight calibration levels now run evenly from -0.1 V to 2.1 V (benches/whole/schedule.tcl), which keeps the dip inside the span. The whole run then gave 0 failures of 800 checks at typical, slow_cold and fast_hot and in all five mismatch samples, with the bitline rebuilt to 1.91 mV rms at typical, 1.66 mV at slow_cold, 4.17 mV at fast_hot and 1.78 to 2.32 mV in the samples, and an SE rise excess of 102.4, 111.3 and 106.9 ps and 64 to 113 ps in the samples (signoff sim, schematic). This is the fourth recorded attempt on the function rows, and the first that meets them at every corner and sample. VCAL must therefore reach -0.1 V, 100 mV below the 0 to 2.1 V of the architecture's port table.
-
-## Open items
-
-- The whole run takes 784 sampling cycles and costs about 50 CPU minutes at the configuration's setting, against the 20 of the review.
-- The cubic fit leaves 0.6 to 1.6 mV rms in the dc bench, but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section, a different deck at a 20 ps step, so the 2 mV target is met only in the dc bench and its cause there is not settled.
-- The pedestal of a probe depends on its node's impedance at the instant M1 opens, so the calibration source of each probe is matched to one kind of node. A node unlike the bitline or the ROM column's SE and clock carries an offset of its own (see Calibration source).
-- The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
-- The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
-- hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
 
 ## Source impedance of the probed node
 
@@ -301,3 +337,11 @@ We tried four mends on the 150 ns piece, whose reads fall 1.05 to 2.15 ns after 
 - The separate branch with the 9.2 pF decoupling behind 16 ohm of local interconnect, which damps the ring, gave 47.5 uV.
 
 The separate sampler branch is the only mend that helps, and it is a matter of the pad ring and the bench rather than of kaosa_core. Still, half of the error is left, and the inverse takes 5 mV held past the 5 mV row. The remaining path is the bounce of VSS against VDDH across M4's gate and source at the read instant. Candidates that we have not run are a converter whose gate and source capacitances and whose mirrors all refer to VDDH, and more bond wires on the sampler's own VSS branch.
+
+## Open items
+
+- The whole run takes 884 sampling cycles and costs about 50 CPU minutes at the configuration's setting, against 12 (see CPU time of a whole run).
+- The cubic fit leaves 0.6 to 1.6 mV rms in the dc bench, but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section, a different deck at a 20 ps step, so the 2 mV target is met only in the dc bench and its cause there is not settled.
+- The pedestal of a probe depends on its node's impedance at the instant M1 opens, so the calibration source of each probe is matched to one kind of node. A node unlike the bitline or the ROM column's SE and clock carries an offset of its own (see Calibration source).
+- The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
+- hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
