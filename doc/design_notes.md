@@ -203,7 +203,7 @@ The attempts on the budget of 12 CPU minutes a run are:
 2. Fewer devices. The largest cuts that keep the circuit's function, the idle probes' gates and the register, gave 8% and 7.5% on the 20-cycle piece.
 3. Solver settings. bypass saved 19 to 24% but moved IOUT by up to 4.4 uV (0.7 mV at the input), reltol 2e-4 saved 18% and moved it by 16 uV, and the settings at reltol 1e-3 took a half to a third of the time on the convergence deck but lie 10 to 99 mV from its reference (Simulator settings). KLU saves 20% and is kept. The ROM clock held low shows what the ROM's edges cost, but it is not a setting the run can use.
 
-Twelve CPU minutes over 884 cycles would need 0.8 CPU s a cycle, a fifth of today's cost, and no lever measured here gives more than a third. The budget stays open in signoff/pending with the whole bench's own figure (cpu_s_per_cycle). The whole runs of 2026-12-25 at the three corners reported 7.07, 7.26 and 6.97 CPU seconds a cycle at typical, slow_cold and fast_hot (cpu_s_per_cycle, signoff sim, schematic), while three whole runs and five other simulations shared the 8 cores. The first 20 cycles of the same deck took 89.3 s with one other simulation beside it, and 86.6 s with the register's clock bridged as before, against 84.5 s at 00b4f1a, so the circuit's changes since then cost about 6% a cycle and the rest is the machine's load. Eight whole runs side by side, as CI runs them, cost about as much a cycle as these.
+Twelve CPU minutes over 884 cycles would need 0.8 CPU s a cycle, a fifth of today's cost, and no lever measured here gives more than a third. The budget stays open in signoff/pending with the whole bench's own figure (cpu_s_per_cycle). The whole runs of 2026-12-25 at the three corners reported 7.07, 7.26 and 6.97 CPU seconds a cycle at typical, slow_cold and fast_hot (cpu_s_per_cycle, signoff sim, schematic), while three whole runs and five other simulations shared the 8 cores. The first 20 cycles of the same deck took 89.3 s of analysis time with six other simulations running, and 86.6 s with the register's clock bridged as before, against 84.5 s at 00b4f1a, so the circuit's changes since then cost about 6% a cycle and the rest is the machine's load. Eight whole runs side by side, as CI runs them, cost about as much a cycle as these.
 
 Against the runs before the holds were graded and the register got its preset (CI of 00b4f1a, schematic), the bitline error moved by 0.10, 0.09 and 0.06 mV and the SE rise excess by 0.9, 21.0 and 0.4 ps at typical, slow_cold and fast_hot, and every function row stayed met with 902 checks instead of 800. The SE edge at slow_cold spans two samples 100 ps apart, and a shorter run moves where the samples fall on it, which we take to be the cause of the 21 ps. We have not run the old schedule on the new circuit to confirm it.
 
