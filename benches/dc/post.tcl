@@ -12,8 +12,14 @@ if {![info exists env(SIGNOFF_VDD)]} { fail "SIGNOFF_VDD is not set" }
 set vdd $env(SIGNOFF_VDD)
 read_waves [file join $folder dc.txt] {time iout}
 
+# A shortened deck of the convergence study runs only the probes given as arguments.
+set probes [expr {[llength $argv] ? $argv : {0 1 2 3}}]
+foreach probe $probes {
+    if {$probe ni {0 1 2 3}} { fail "no probe '$probe'" }
+}
+
 set errors {}
-foreach segment [dict get [dc::plan] segments] {
+foreach segment [dict get [dc::plan $probes] segments] {
     set probe [dict get $segment probe]
     set sweep {}
     foreach level [dict get $segment sweep] {

@@ -8,12 +8,12 @@ namespace eval dc {
 # Each probe in turn is selected and calibrated from VCAL at VDD, as in the
 # whole run, then tracks its node at each test level with VCAL back at VDD.
 # Returns a dict: cycles, segments (probe, start, sweep, track, tests).
-proc dc::plan {} {
+proc dc::plan {{probes {0 1 2 3}}} {
     variable tests
     variable test_hold
     set n 3
     set segments {}
-    foreach probe {0 1 2 3} {
+    foreach probe $probes {
         set start $n
         incr n $whole::preset
         set sweep [whole::sweep $probe n]
