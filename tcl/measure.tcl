@@ -1,6 +1,7 @@
 namespace eval kaosa {
     namespace export crossing rise_time rms_error worst count_mismatch
     namespace export calibration_difference edge_counts noisy averaged_noise sense_margin
+    namespace export referred_difference
 }
 
 # CROSSINGS
@@ -189,6 +190,41 @@ proc kaosa::calibration_difference {first second} {
         set di [expr {max($di, abs($ia - $ib))}]
     }
     list $dr $di
+}
+
+# READINGS COMPARED AT THE INPUT
+# Returns the difference of largest magnitude between two runs' readings of one
+# level, in volts at the input through the slope of the calibration's cubic there.
+proc kaosa::referred_difference {cal v readings reference} {
+    if {![IsNumber $v]} {
+        Refuse measure "level '$v' is not a finite number"
+    }
+    if {[catch {dict get $cal coef} coef] || [llength $coef] != 4} {
+        Refuse measure "a calibration without a cubic"
+    }
+    foreach c $coef {
+        if {![IsNumber $c]} {
+            Refuse measure "cubic coefficient '$c' is not a finite number"
+        }
+    }
+    if {[catch {llength $readings} size] || [catch {llength $reference} wanted]} {
+        Refuse measure "readings are not lists"
+    }
+    if {$size == 0 || $size != $wanted} {
+        Refuse measure "$size readings against $wanted"
+    }
+    set slope [Slope $coef $v]
+    if {$slope == 0.0} {
+        Refuse measure "the cubic is flat at $v V"
+    }
+    set differences {}
+    foreach a $readings b $reference {
+        if {![IsNumber $a] || ![IsNumber $b]} {
+            Refuse measure "reading pair '$a' '$b' is not two finite numbers"
+        }
+        lappend differences [expr {($a - $b) / $slope}]
+    }
+    worst $differences
 }
 
 # EDGES PER WINDOW

@@ -243,3 +243,48 @@ test averaged-1.1 {64 averages take 48 uV to 6 uV} -body {
 test averaged-1.2 {zero or garbled averages are refused} -body {
     list [catch {kaosa::averaged_noise 1e-6 0}] [catch {kaosa::averaged_noise 1e-6 2.5}] [catch {kaosa::averaged_noise x 4}]
 } -result {1 1 1}
+
+# READINGS COMPARED AT THE INPUT
+
+set straight {coef {1e-3 -1e-5 0.0 0.0}}
+set bent {coef {1e-3 -1e-5 0.0 -1e-6}}
+
+test referred-1.1 {10 nA against a slope of -10 uA/V is -1 mV at the input} -body {
+    kaosa::referred_difference $straight 1.0 {1.00001e-3} {1.0e-3}
+} -match within -result {-1e-3 1e-12}
+
+test referred-1.2 {the slope is taken at the level, not at 0 V} -body {
+    kaosa::referred_difference $bent 1.0 {1.000013e-3} {1.0e-3}
+} -match within -result {-1e-3 1e-12}
+
+test referred-1.3 {the larger difference is taken, with its sign} -body {
+    kaosa::referred_difference $straight 1.0 {1.0e-3 0.99998e-3} {1.00001e-3 1.0e-3}
+} -match within -result {2e-3 1e-12}
+
+test referred-1.4 {the same with the readings in the other order} -body {
+    kaosa::referred_difference $straight 1.0 {0.99998e-3 1.0e-3} {1.0e-3 1.00001e-3}
+} -match within -result {2e-3 1e-12}
+
+test referred-1.5 {swapped runs give the opposite sign} -body {
+    kaosa::referred_difference $straight 1.0 {1.0e-3} {1.00001e-3}
+} -match within -result {1e-3 1e-12}
+
+test referred-1.6 {a garbled reading is refused} -body {
+    kaosa::referred_difference $straight 1.0 {1.0e-3 x} {1.0e-3 1.0e-3}
+} -returnCodes error -match glob -result {measure refused: reading pair '*' 'x'*}
+
+test referred-1.7 {a missing reading is refused} -body {
+    kaosa::referred_difference $straight 1.0 {1.0e-3} {1.0e-3 1.0e-3}
+} -returnCodes error -match glob -result {measure refused: 1 readings against 2}
+
+test referred-1.8 {no readings are refused} -body {
+    kaosa::referred_difference $straight 1.0 {} {}
+} -returnCodes error -match glob -result {measure refused: 0 readings against 0}
+
+test referred-1.9 {a calibration without a cubic is refused} -body {
+    kaosa::referred_difference {levels {}} 1.0 {1.0e-3} {1.0e-3}
+} -returnCodes error -match glob -result {measure refused: a calibration without a cubic}
+
+test referred-1.10 {a flat cubic is refused} -body {
+    kaosa::referred_difference {coef {1e-3 0.0 0.0 0.0}} 1.0 {1.0e-3} {1.0e-3}
+} -returnCodes error -match glob -result {measure refused: the cubic is flat at 1.0 V}
