@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl decks test check demo clean
+.PHONY: all rtl decks test check demo clean convergence
 
 all: rtl
 
@@ -51,6 +51,45 @@ demo: rtl
 	signoff sim signoff/kaosa.toml whole --corner typical --samples 0 --out build/signoff/demo
 	@echo "demo: plotting the rebuilt bitline and sense enable"
 	tclsh benches/whole/plot.tcl build/signoff/demo/spec/whole/typical doc/rebuilt_typical.png
+
+# TIME-STEP CONVERGENCE
+# The dc and isolate benches at 100, 20 and 10 ps maximum steps, each compared with
+# its 10 ps run. Not part of CI. make -j4 convergence runs four simulations at once.
+STEP_BENCHES := dc_10_first dc_10_second isolate_10 dc_100 dc_100_second dc_20_first dc_20_second \
+	isolate_100 isolate_20
+STEP_CORNERS := typical fast_hot
+STEP_VDD_typical := 1.8
+STEP_VDD_fast_hot := 1.98
+step_folder = build/convergence/$(1)_$(2)/spec/$(1)/$(2)
+
+build/convergence/decks: studies/convergence/generate.tcl benches/dc/generate.tcl benches/dc/schedule.tcl benches/isolate.sp
+	mkdir -p build/convergence
+	tclsh studies/convergence/generate.tcl
+	touch $@
+
+define step_run
+build/convergence/$(1)_$(2).time: build/rtl/kaosa_ctrl.vvp build/convergence/decks
+	/usr/bin/time -f "%U %S" -o $$@.partial signoff sim studies/convergence.toml $(1) \
+		--corner $(2) --samples 0 -j 1 --out build/convergence/$(1)_$(2)
+	mv $$@.partial $$@
+endef
+$(foreach bench,$(STEP_BENCHES),$(foreach corner,$(STEP_CORNERS),$(eval $(call step_run,$(bench),$(corner)))))
+
+convergence: $(foreach bench,$(STEP_BENCHES),$(foreach corner,$(STEP_CORNERS),build/convergence/$(bench)_$(corner).time))
+	@status=0; \
+	$(foreach corner,$(STEP_CORNERS), \
+		echo "dc at $(corner), against the 10 ps runs"; \
+		SIGNOFF_VDD=$(STEP_VDD_$(corner)) tclsh studies/convergence/compare.tcl dc \
+			"$(call step_folder,dc_10_first,$(corner))@0,1 $(call step_folder,dc_10_second,$(corner))@2,3" \
+			$(call step_folder,dc_100,$(corner)) $(call step_folder,dc_100_second,$(corner))@2,3 \
+			$(call step_folder,dc_20_first,$(corner))@0,1 $(call step_folder,dc_20_second,$(corner))@2,3 \
+			|| status=1; \
+		echo "isolate at $(corner), against the 10 ps run"; \
+		SIGNOFF_VDD=$(STEP_VDD_$(corner)) tclsh studies/convergence/compare.tcl isolate \
+			$(call step_folder,isolate_10,$(corner)) $(call step_folder,isolate_100,$(corner)) \
+			$(call step_folder,isolate_20,$(corner)) || status=1;) \
+	for run in $^; do echo "$$run: CPU seconds, user and system, $$(cat $$run)"; done; \
+	exit $$status
 
 clean:
 	rm -rf build
