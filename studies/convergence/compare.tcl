@@ -139,7 +139,10 @@ foreach folder $runs {
     set missing {}
     dict for {label entry} [dict get $run levels] {
         lassign $entry v values key
-        lassign [dict get $base cals $key] state cal
+        set state missing
+        if {[dict exists $base cals $key]} {
+            lassign [dict get $base cals $key] state cal
+        }
         if {$state ne "ok"} {
             lassign [dict get $run cals $key] state cal
         }
