@@ -254,3 +254,31 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 - The first M1 closing of the reference probe is not placed near SE, which would cost up to 99 more cycles.
 - The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
 - hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
+
+## Convergence in the time step
+
+We extended the convergence check of Simulator settings to the maximum time step. The dc and isolate benches ran at typical and fast_hot with the step limited to 100, 20 and 10 ps, at the configuration's setting (trap, reltol 1e-4, trtol 1, KLU), from studies/convergence.toml (make convergence, not run by CI). benches/dc.sp gives no tmax, so ngspice limits its step to the tstep of 100 ps, and benches/isolate.sp gives 20 ps. Every reading that calibration uses (each reading of a level after the first two) is compared with the 10 ps run's and referred to the input through the slope of the 10 ps calibration's cubic at that level. The rebuilt test levels are compared directly. A setting passes when every level lies within 1 mV of the 10 ps run.
+
+The 10 ps dc runs stopped at 4815.1 ns at both corners with "Timestep too small", at the instant where probe 2 leaves calibration. The same instant passed for probes 0 and 1. ngspice wrote the waves up to that point, so the 10 ps reference covers probes 0 and 1 completely and the first seven calibration levels of probe 2. The 2.1 V level and the test levels of probe 2 and all of probe 3 have no 10 ps reference. The study decks at 20 and 10 ps are therefore split into probes 0 and 1 (dc_10_first, dc_20_first) and probes 2 and 3 (dc_10_second, dc_20_second, with dc_100_second as its own 100 ps run). The second halves were not run.
+
+| Run (schematic, scratch runs of the study) | Corner | Step | CPU s | Readings against 10 ps, worst | Rebuilt levels against 10 ps, worst | Cubic residual, probes 0 and 1 | dc_error_mv |
+|---|---|---|---|---|---|---|---|
+| dc, whole deck, stopped at 4815 ns | typical | 10 ps | 1623 for 477 cycles (3.40 a cycle) | reference | reference | 1.70, 1.68 mV | not printed |
+| dc_100 (benches/dc.sp) | typical | 100 ps | 1777 for 732 cycles (2.43 a cycle) | -1.35 mV (probe 0, test 1.7 V) | +0.84 mV | 1.60, 1.59 mV | 3.00 |
+| dc_20_first | typical | 20 ps | 939 for 368 cycles (2.55 a cycle) | -1.29 mV (probe 0, test 1.7 V) | +0.99 mV | 1.63, 1.60 mV | 2.73 (probes 0 and 1) |
+| dc, whole deck, stopped at 4815 ns | fast_hot | 10 ps | 1615 for 477 cycles (3.39 a cycle) | reference | reference | 0.64, 0.62 mV | not printed |
+| dc_100 (benches/dc.sp) | fast_hot | 100 ps | 1683 for 732 cycles (2.30 a cycle) | +1.13 mV (probe 0, 1.471 V) | -1.08 mV | 0.42, 0.43 mV | 2.88 |
+| dc_20_first | fast_hot | 20 ps | 904 for 368 cycles (2.46 a cycle) | -1.00 mV (probe 1, 1.786 V) | +0.70 mV | 0.46, 0.45 mV | 2.49 (probes 0 and 1) |
+
+The CPU seconds of the 100 and 20 ps runs are the user and system time of signoff sim with its post, and those of the 10 ps runs were read from the process every 5 s. The machine carried 9 to 11 runs on 8 cores throughout, so every figure is higher than the same run on an idle machine (the whole run's 3.4 CPU s a cycle was measured on a lighter load).
+
+Neither 100 ps nor 20 ps passes at typical, and 100 ps misses at fast_hot. The differences do not shrink with the step, though. The 100 and 20 ps runs agree with each other within 0.93 mV at typical and 0.89 mV at fast_hot, and both lie about 1.3 mV from the 10 ps run on the same reading (probe 0 at the 1.7 V test). The scatter is 7 to 9 uV of IOUT from run to run. We read it as the numerical floor of reltol 1e-4 and not as a truncation error of the step, which would shrink from 100 to 20 ps. A 10 ps step costs 40% more CPU time on the dc bench (3.40 against 2.43 s a cycle at typical) and buys no convergence, so we keep the benches at their steps. The 1 mV criterion needs a tighter tolerance, not a shorter step. The calibrated DC error moves by at most 1.08 mV with the step and stays near 3 mV against its 10 mV row. The residual of the cubic stays at 1.6 to 1.7 mV rms at typical and 0.4 to 0.6 mV at fast_hot at every step, so the 5.5 to 8 mV seen in the earlier scratch sweeps at 20 ps does not come from the step.
+
+| Isolate run (schematic) | Corner | Step | CPU s | isolate_r | isolate_uv | select_step_mv | Readings against 10 ps, worst |
+|---|---|---|---|---|---|---|---|
+| isolate_10 | typical | 10 ps | 1087 | 0.00593 | 4.905 | -0.208 | reference |
+| isolate_100 | typical | 100 ps | 568 | 0.00496 | 8.038 | 0.286 | +1.06 mV (clock running, 0.214 V) |
+| isolate_10 | fast_hot | 10 ps | 1041 | 0.00192 | 8.435 | 0.058 | reference |
+| isolate_100 | fast_hot | 100 ps | 554 | 0.00849 | 8.791 | 0.118 | +1.36 mV (clock idle, 0.214 V) |
+
+On the isolate deck the 10 ps step costs twice the CPU time of 100 ps, and the readings scatter by the same 1 to 1.4 mV at the input. The isolate_current row misses at every step, with 4.9 to 8.8 uV against 2 uV, and isolate_ratio misses at typical at 10 ps (0.0059) and at fast_hot at 100 ps (0.0085). Both rows move between runs by more than their limits, since the difference that they take between two calibrations is as large as the numerical scatter of one reading (7 to 9 uV). They cannot be judged at reltol 1e-4 at any step.
