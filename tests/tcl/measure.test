@@ -271,7 +271,7 @@ test referred-1.5 {swapped runs give the opposite sign} -body {
 
 test referred-1.6 {a garbled reading is refused} -body {
     kaosa::referred_difference $straight 1.0 {1.0e-3 x} {1.0e-3 1.0e-3}
-} -returnCodes error -match glob -result {measure refused: reading pair '*' 'x'*}
+} -returnCodes error -match glob -result {measure refused: reading pair 'x' '1.0e-3' is not two finite numbers}
 
 test referred-1.7 {a missing reading is refused} -body {
     kaosa::referred_difference $straight 1.0 {1.0e-3} {1.0e-3 1.0e-3}
