@@ -277,8 +277,10 @@ Neither 100 ps nor 20 ps passes at typical, and 100 ps misses at fast_hot. The d
 | Isolate run (schematic) | Corner | Step | CPU s | isolate_r | isolate_uv | select_step_mv | Readings against 10 ps, worst |
 |---|---|---|---|---|---|---|---|
 | isolate_10 | typical | 10 ps | 1087 | 0.00593 | 4.905 | -0.208 | reference |
+| isolate_20 (benches/isolate.sp) | typical | 20 ps | 721 | 0.00581 | 4.146 | -0.189 | +1.26 mV (clock idle, 0.529 V) |
 | isolate_100 | typical | 100 ps | 568 | 0.00496 | 8.038 | 0.286 | +1.06 mV (clock running, 0.214 V) |
 | isolate_10 | fast_hot | 10 ps | 1041 | 0.00192 | 8.435 | 0.058 | reference |
+| isolate_20 (benches/isolate.sp) | fast_hot | 20 ps | 709 | 0.00334 | 8.266 | 0.120 | -1.21 mV (clock idle, 0.843 V) |
 | isolate_100 | fast_hot | 100 ps | 554 | 0.00849 | 8.791 | 0.118 | +1.36 mV (clock idle, 0.214 V) |
 
-On the isolate deck the 10 ps step costs twice the CPU time of 100 ps, and the readings scatter by the same 1 to 1.4 mV at the input. The isolate_current row misses at every step, with 4.9 to 8.8 uV against 2 uV, and isolate_ratio misses at typical at 10 ps (0.0059) and at fast_hot at 100 ps (0.0085). Both rows move between runs by more than their limits, since the difference that they take between two calibrations is as large as the numerical scatter of one reading (7 to 9 uV). They cannot be judged at reltol 1e-4 at any step.
+On the isolate deck the 10 ps step costs twice the CPU time of 100 ps, and the readings at 20 and 100 ps scatter by the same 1.1 to 1.4 mV at the input. The isolate_current row misses at every step, with 4.1 to 8.8 uV against 2 uV, and isolate_ratio misses at typical at 10 and 20 ps (0.0059 and 0.0058) and at fast_hot at 100 ps (0.0085). Both rows move between runs by more than their limits, since the difference that they take between two calibrations is as large as the numerical scatter of one reading (7 to 9 uV). They cannot be judged at reltol 1e-4 at any step.
