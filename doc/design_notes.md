@@ -165,6 +165,36 @@ At fast_hot the reference run was not made, and against gear, reltol 1e-4, chgto
 
 ngspice reduces trtol to 1 by itself whenever the netlist holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log), which halves the median time step of the whole circuit. A 101 ns run took 1623 time points (median step 63 ps) with the control register replaced by static kit buffers, and about 3000 (median 22 ps) with a single d_pullup or dac_bridge added and nothing else changed (scratch runs, typical, default tolerances). Since the trtol of 1 is also the setting that passes the check, it costs the whole deck nothing more. The whole deck first kept reltol 1e-3 for CPU time, which the table puts 10 mV from the reference, and refused every calibration there. It now runs at the configuration's setting with the KLU solver, at 3.81 CPU seconds a cycle at typical and 3.71 at fast_hot over 784 cycles, about 50 CPU minutes a run (signoff sim, schematic). That is still more than the 20 minutes that the review set. A 40-cycle piece of the deck took 37,219 time points (10,235 of them rejected) and 4.8 Newton iterations per accepted point, and 70% of its time went to loading the device models, about 620 transistors. With the ROM clock held low the same piece took 27% less (scratch runs, typical). When the eight whole runs of a configuration share the 8 cores, each costs 5.2 to 5.5 CPU seconds a cycle (signoff sim, schematic, 2026-12-24), and .ci/run in a clean clone took 4538 s (76 minutes) of wall time against the 60 that are allowed. On a 30-cycle piece of the whole deck (scratch runs, typical), ngspice's bypass option saved 24% of the time but moved IOUT by up to 4.4 uV, about 0.7 mV at the input, and reltol 2e-4 saved 18% but moved it by 16 uV, against about 3 uV of numerical scatter in the reference itself. Neither was taken, and abstol and vntol gave no gain. KLU took the piece from 164 to 132 s and is kept. The CPU budget stays open in signoff/pending.
 
+## Convergence in the time step
+
+We extended the convergence check of Simulator settings to the maximum time step. The dc and isolate benches ran at typical and fast_hot with the step limited to 100, 20 and 10 ps, at the configuration's setting (trap, reltol 1e-4, trtol 1, KLU), from studies/convergence.toml (make convergence, not run by CI). benches/dc.sp gives no tmax, so ngspice limits its step to the tstep of 100 ps, and benches/isolate.sp gives 20 ps. Every reading that calibration uses (each reading of a level after the first two) is compared with the 10 ps run's and referred to the input through the slope of the 10 ps calibration's cubic at that level. The rebuilt test levels are compared directly. A setting passes when every level lies within 1 mV of the 10 ps run.
+
+The 10 ps dc runs stopped at 4815.1 ns at both corners with "Timestep too small", at the instant where probe 2 leaves calibration. The same instant passed for probes 0 and 1. ngspice wrote the waves up to that point, so the 10 ps reference covers probes 0 and 1 completely and the first seven calibration levels of probe 2. The 2.1 V level and the test levels of probe 2 and all of probe 3 have no 10 ps reference. The study decks at 20 and 10 ps are therefore split into probes 0 and 1 (dc_10_first, dc_20_first) and probes 2 and 3 (dc_10_second, dc_20_second, with dc_100_second as its own 100 ps run). The second halves were not run.
+
+| Run (schematic, scratch runs of the study) | Corner | Step | CPU s | Readings against 10 ps, worst | Rebuilt levels against 10 ps, worst | Cubic residual, probes 0 and 1 | dc_error_mv |
+|---|---|---|---|---|---|---|---|
+| dc, whole deck, stopped at 4815 ns | typical | 10 ps | 1623 for 477 cycles (3.40 a cycle) | reference | reference | 1.70, 1.68 mV | not printed |
+| dc_100 (benches/dc.sp) | typical | 100 ps | 1777 for 732 cycles (2.43 a cycle) | -1.35 mV (probe 0, test 1.7 V) | +0.84 mV | 1.60, 1.59 mV | 3.00 |
+| dc_20_first | typical | 20 ps | 939 for 368 cycles (2.55 a cycle) | -1.29 mV (probe 0, test 1.7 V) | +0.99 mV | 1.63, 1.60 mV | 2.73 (probes 0 and 1) |
+| dc, whole deck, stopped at 4815 ns | fast_hot | 10 ps | 1615 for 477 cycles (3.39 a cycle) | reference | reference | 0.64, 0.62 mV | not printed |
+| dc_100 (benches/dc.sp) | fast_hot | 100 ps | 1683 for 732 cycles (2.30 a cycle) | +1.13 mV (probe 0, 1.471 V) | -1.08 mV | 0.42, 0.43 mV | 2.88 |
+| dc_20_first | fast_hot | 20 ps | 904 for 368 cycles (2.46 a cycle) | -1.00 mV (probe 1, 1.786 V) | +0.70 mV | 0.46, 0.45 mV | 2.49 (probes 0 and 1) |
+
+The CPU seconds of the 100 and 20 ps runs are the user and system time of signoff sim with its post, and those of the 10 ps runs were read from the process every 5 s. The machine carried 9 to 11 runs on 8 cores throughout, so every figure is higher than the same run on an idle machine (the whole run's 3.4 CPU s a cycle was measured on a lighter load).
+
+Neither 100 ps nor 20 ps passes at typical, and 100 ps misses at fast_hot. The differences do not shrink with the step, though. The 100 and 20 ps runs agree with each other within 0.93 mV at typical and 0.89 mV at fast_hot, and both lie about 1.3 mV from the 10 ps run on the same reading (probe 0 at the 1.7 V test). The scatter is 7 to 9 uV of IOUT from run to run. We read it as the numerical floor of reltol 1e-4 and not as a truncation error of the step, which would shrink from 100 to 20 ps. A 10 ps step costs 40% more CPU time on the dc bench (3.40 against 2.43 s a cycle at typical) and buys no convergence, so we keep the benches at their steps. The 1 mV criterion needs a tighter tolerance, not a shorter step. The calibrated DC error moves by at most 1.08 mV with the step and stays near 3 mV against its 10 mV row. The residual of the cubic stays at 1.6 to 1.7 mV rms at typical and 0.4 to 0.6 mV at fast_hot at every step, so the 5.5 to 8 mV seen in the earlier scratch sweeps at 20 ps does not come from the step.
+
+| Isolate run (schematic) | Corner | Step | CPU s | isolate_r | isolate_uv | select_step_mv | Readings against 10 ps, worst |
+|---|---|---|---|---|---|---|---|
+| isolate_10 | typical | 10 ps | 1087 | 0.00593 | 4.905 | -0.208 | reference |
+| isolate_20 (benches/isolate.sp) | typical | 20 ps | 721 | 0.00581 | 4.146 | -0.189 | +1.26 mV (clock idle, 0.529 V) |
+| isolate_100 | typical | 100 ps | 568 | 0.00496 | 8.038 | 0.286 | +1.06 mV (clock running, 0.214 V) |
+| isolate_10 | fast_hot | 10 ps | 1041 | 0.00192 | 8.435 | 0.058 | reference |
+| isolate_20 (benches/isolate.sp) | fast_hot | 20 ps | 709 | 0.00334 | 8.266 | 0.120 | -1.21 mV (clock idle, 0.843 V) |
+| isolate_100 | fast_hot | 100 ps | 554 | 0.00849 | 8.791 | 0.118 | +1.36 mV (clock idle, 0.214 V) |
+
+On the isolate deck the 10 ps step costs twice the CPU time of 100 ps, and the readings at 20 and 100 ps scatter by the same 1.1 to 1.4 mV at the input. The isolate_current row misses at every step, with 4.1 to 8.8 uV against 2 uV, and isolate_ratio misses at typical at 10 and 20 ps (0.0059 and 0.0058) and at fast_hot at 100 ps (0.0085). Both rows move between runs by more than their limits, since the difference that they take between two calibrations is as large as the numerical scatter of one reading (7 to 9 uV). They cannot be judged at reltol 1e-4 at any step.
+
 ## Run length
 
 Calibration fits r(V) over the whole sweep (doc/calibration.md), so most levels are held 10 to 15 cycles instead of 24, and the drain steering removes the selection kick, so the preset at VDD before each sweep is 4 cycles instead of 10. The holds are graded for readout noise (see Readout noise). Each probe's run is then:
@@ -341,7 +371,7 @@ The separate sampler branch is the only mend that helps, and it is a matter of t
 ## Open items
 
 - The whole run takes 884 sampling cycles and costs about 50 CPU minutes at the configuration's setting, against 12 (see CPU time of a whole run).
-- The cubic fit leaves 0.6 to 1.6 mV rms in the dc bench, but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section, a different deck at a 20 ps step, so the 2 mV target is met only in the dc bench and its cause there is not settled.
+- The cubic fit leaves 0.4 to 1.7 mV rms in the dc bench at 100, 20 and 10 ps maximum steps alike (see Convergence in the time step), but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section. That deck differs from the dc bench in more than its step, and the cause of its larger residual is not settled.
 - The pedestal of a probe depends on its node's impedance at the instant M1 opens, so the calibration source of each probe is matched to one kind of node. A node unlike the bitline or the ROM column's SE and clock carries an offset of its own (see Calibration source).
 - The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
 - hold, beat and isolate had no rows in the CI run of 2026-12-24, so signoff did not run them there. They now have project rows (hold_floor, beat_periods, isolate_ratio, isolate_current). In `signoff sim` runs at the configuration's setting every corner meets them except for the isolate rows: r changes by 0.0043, 0.0061 and 0.0094 and the settled current by 5.8, 7.5 and 9.4 uV at typical, slow_cold and fast_hot, against 0.005 and 2 uV.
