@@ -252,3 +252,38 @@ stands in signoff/pending.
        enable_dout_errors; the planted fault
        tests/faults/ctrl_preset_unused.patch fails the margin row; the logic
        bench checks the preset.
+   * - C5
+     - Ideal supplies and ground shared by the ROM and the sampler hide a
+       ROM-synchronous error, which no DC calibration removes.
+     - medium
+     - None kept. Of four mends, decoupling in the core, C2 to VDDH, a
+       separate sampler supply branch and that branch with damped
+       decoupling, only the separate branch helps, and it leaves about
+       5 mV as held. The bounce of VSS against VDDH at the read instant
+       enters through M4.
+     - supply bench at typical, project row supply_error in
+       studies/supply.toml, outside CI for its CPU time. Not yet covered:
+       31.8 mV peak against 5 mV (supply_error in signoff/pending). The
+       whole bench with package impedance was not run.
+   * - C6
+     - The convergence check never varied the maximum time step, and
+       fast_hot had no converged reference.
+     - medium
+     - The dc and isolate benches ran at 100, 20 and 10 ps at typical and
+       fast_hot. The readings differ by 1.0 to 1.4 mV at the input without
+       a trend, so the step is kept and the tolerance is the next lever.
+     - make convergence (studies/convergence.toml) and its table in
+       doc/design_notes.md. Not yet covered: no step passes 1 mV
+       (convergence_check in signoff/pending), and the isolate rows stay
+       open at every step.
+   * - C7
+     - The pedestal of M1 depends on the probed node's impedance, and each
+       probe's calibration source is matched to one kind of node.
+     - medium
+     - Measured and stated for the datasheet. Bottom-plate sampling and a
+       smaller calibration capacitor were tried and not kept, since the six
+       nodes spread by 20.8 mV at 0.1 V and a source moves them all alike.
+     - source bench at typical, project row source_error in
+       studies/source.toml, outside CI for its CPU time. Not yet covered:
+       18.6 mV on 30 fF behind 20 kohm against 10 mV (source_error in
+       signoff/pending). Every 100 fF node is within 3.8 mV.

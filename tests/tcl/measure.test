@@ -268,8 +268,6 @@ test synchronous-1.7 {r of 1 is refused} -body {
     kaosa::synchronous_error {0.02 0.02} {0.02 0.02} 0.007 1.0
 } -returnCodes error -match glob -result {measure refused: r '1.0'*}
 
-cleanupTests
-
 # READOUT NOISE
 
 test noisy-1.1 {rms and mean of 20000 draws within 2% of sigma and 0.03 sigma} -setup {
@@ -359,3 +357,5 @@ test referred-1.9 {a calibration without a cubic is refused} -body {
 test referred-1.10 {a flat cubic is refused} -body {
     kaosa::referred_difference {coef {1e-3 0.0 0.0 0.0}} 1.0 {1.0e-3} {1.0e-3}
 } -returnCodes error -match glob -result {measure refused: the cubic is flat at 1.0 V}
+
+cleanupTests
