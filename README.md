@@ -84,7 +84,7 @@ On a fresh machine, from the project's root:
 
 ## Documents
 
-- doc/design_notes.md: the sampler core, the probe's load and the design failures met so far.
+- doc/design_notes.md: the sampler core, the simulator settings and their convergence, the run length and its CPU time, readout noise, the enable from a stale hold, supply pairings, shared supplies, the source impedance of the probed node, and the design failures met so far.
 - doc/design_review.rst: the review findings with their fixes and the runs that cover them.
 - doc/rom_column.md, doc/kaosa_ctrl.md, doc/calibration.md: notes on the ROM column, the control register and the Tcl code.
 

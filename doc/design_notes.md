@@ -325,7 +325,7 @@ The ROM column's own failures are in doc/rom_column.md, and those of the control
 
 The pedestal that M1 leaves on HOLD1 depends on the probed node as well as on the level, because the node takes part of M1's channel and overlap charge while the gate falls and is still connected to HOLD1 until M1 cuts off. The calibration source of the bitline probes (1.96 kohm on 102 fF inside the probe) is matched to a bitline. The source bench measures what is left on other nodes.
 
-In benches/source.sp probe 0 is calibrated as in the dc bench (eight VCAL levels from -0.1 V to 2.1 V, graded holds, the cubic and r(V) of kaosa::calibrate). It then tracks its node at 2.0, 1.7, 1.3, 0.9, 0.5 and 0.1 V, each held 12 cycles, and each level is rebuilt from its last two readings. The node is driven through 0.2, 2 or 20 kohm onto 100 fF or 30 fF. The six cases are six transients of one deck, each with its own calibration, and the post prints each case's worst error and the worst of all as source_error_mv. A project row holds it to the specification's 10 mV at typical.
+In benches/source.sp probe 0 is calibrated as in the dc bench (eight VCAL levels from -0.1 V to 2.1 V, graded holds, the cubic and r(V) of kaosa::calibrate). It then tracks its node at 2.0, 1.7, 1.3, 0.9, 0.5 and 0.1 V, each held 12 cycles, and each level is rebuilt from its last two readings. The node is driven through 0.2, 2 or 20 kohm onto 100 fF or 30 fF. The six cases are six transients of one deck, each with its own calibration, and the post prints each case's worst error and the worst of all as source_error_mv. A project row in studies/source.toml holds it to the specification's 10 mV at typical. The bench costs about 38 CPU minutes, so `make studies` runs it and CI does not.
 
 | Error at the input, mV (source bench, signoff sim, typical, schematic) | 2.0 V | 1.7 V | 1.3 V | 0.9 V | 0.5 V | 0.1 V | Worst |
 |---|---|---|---|---|---|---|---|
@@ -354,7 +354,7 @@ The source bench took 2282 CPU seconds at typical for its six transients of 186 
 
 The supply bench (benches/supply.sp) puts two copies of the die behind package and grid impedance and feeds both from the same board supplies. Every supply pad is reached through 2.5 mm of 25 um gold bond wire, taken as 2.5 nH and 0.15 ohm (the usual 1 nH/mm, and the resistivity of gold). A met5 trunk of 20 by 400 um (0.6 ohm) reaches the macro and splits into a ROM branch and a sampler branch of met4, 10 by 200 um (0.94 ohm each), at the sheet resistances of the kit's Magic technology file (29 and 47 mohm/sq). VDDH feeds the sampler alone. The ROM rows carry eight sky130_fd_sc_hd__decap_12 cells (about 57 fF each), and the core has no decoupling of its own. A 100 ohm resistor across each bond wire damps its ringing above about 6 GHz, where trap integration otherwise stalls on the ROM's clock edges.
 
-In both dies probe 0 samples a quiet node held at 1.0 V from the board through 1 kohm on 100 fF. One die reads rows 0 and 1 in turn, and the other has its ROM clock held low. The post takes the difference of the two dies' IOUT readings over 100 samples (one rebuilt ROM period), refers it to the input through the slope of a 0.1 V step applied in cycle 120, and inverts the charge-sharing recursion with r from the same step. The figure is the peak and the rms of that error, as held and as rebuilt, and the row supply_error holds the rebuilt peak to 5 mV at typical.
+In both dies probe 0 samples a quiet node held at 1.0 V from the board through 1 kohm on 100 fF. One die reads rows 0 and 1 in turn, and the other has its ROM clock held low. The post takes the difference of the two dies' IOUT readings over 100 samples (one rebuilt ROM period), refers it to the input through the slope of a 0.1 V step applied in cycle 120, and inverts the charge-sharing recursion with r from the same step. The figure is the peak and the rms of that error, as held and as rebuilt, and the row supply_error in studies/supply.toml holds the rebuilt peak to 5 mV at typical. The bench costs about 54 CPU minutes, so `make studies` runs it and CI does not.
 
 The row is not met. At typical the rebuilt error is 31.8 mV peak and 6.47 mV rms, and the held error 17.7 mV peak and 3.60 mV rms, with a slope of -6.80 mV of IOUT a volt and r of 0.582 (supply bench, signoff sim, schematic, 54 CPU minutes). All 121 ROM reads checked in the record gave the right DOUT (supply_rom_errors = 0). Over the record the sampler's VSS moves by 79 mV peak to peak, VDDH by 67 mV and VDD by 45 mV, and the idle die's own VSS moves by about 60 mV, so most of the bounce comes from the sampler's own switching and cancels between the dies.
 
