@@ -20,39 +20,38 @@ A probe tracks its node on C1 during phase 1 and shares the charge with C2 in ph
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), and no figure comes from the extracted layout or the model, which are not built. The whole, hold, sat, isolate and dc figures come from `signoff sim` runs of the named benches on the committed circuit (2026-12-25), the load, leak, power, sat at the corners' own rails, gm and beat figures from the clean-clone CI of 97e6592, and the others from the benches' own runs named in doc/design_notes.md. The full list of what is open is signoff/pending, which CI prints.
+Every figure below is from the schematic (no layout is drawn yet), and no figure comes from the extracted layout or the model, which are not built. Unless a row says otherwise, the figures come from the clean-clone run of .ci/run on commit 3ec6226 (2026-12-25), which ran the whole bench at the three corners and in five mismatch samples at typical. That run failed on two items that the next commit mends: the dc bench at slow_cold passed its 30-minute limit, and the planted preset fault ran against a register compiled before its patch. The full list of what is open is signoff/pending, which CI prints.
 
-| Row | Bench | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| whole circuit, function failures | whole | 0 | 0 of 902 checks | 0 of 902 | 0 of 902 | met |
-| bitline error, rms | whole | 15 mV (typical), 30 mV | 1.81 mV | 1.57 mV | 4.11 mV | met |
-| bitline error with readout noise, 64 averages | whole | 15 mV (typical) | 3.64 mV | 3.38 mV | 4.76 mV | met (project row) |
-| SE rise time excess | whole | 300 ps | 103.3 ps | 132.3 ps | 107.3 ps | met |
-| calibrated DC error | dc | 10 mV | 3.00 mV | | 2.88 mV | met |
-| hold nodes above ground, 0 V input | hold | 50 mV min | 162.7 mV | 187.0 mV | 131.1 mV, 131.3 mV at VDD 1.62 V | met (project rows) |
-| saturation margin, fast_hot at VDDH 4.5 V | sat | 100 mV min | | | 481.2 mV | met (project row) |
-| sense margin, probes enabled from a stale hold | enable | 100 mV min | | 105.9 mV | | met (project row) |
-| DOUT errors while probes are enabled | enable | 0 | | 0 | | met (project row) |
-| control levels at VDD 1.62 V, VDDH 5.5 V | ctrl | 0 | | 0 of 80 | | met (project row) |
-| control shifter slack at that pairing | ctrl | 1000 ps min | | 6378 ps | | met (project row) |
-| readout noise of one reading, at the input | noise | none | 8.67 mV | 7.66 mV | 8.87 mV | stretch |
-| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | met |
-| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | met |
-| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.30 fF | 6.27 fF | met |
-| leakage into a probed node | leak | 1 nA | | | 0.135 nA | met (DC sweep; the transient is open) |
-| rail power, one probe at 0.1 V | power | 15 mW | 4.93 mW | | | met |
-| saturation margin, M4 and select mirror | sat | 100 mV min | | 725 mV | 640 mV | met (project row) |
-| control register bench, reset test | logic | 0 | 0 of 8527, 0 unknown | | | met |
-| gm spread, sigma of 20 samples | gm | 3% | 0.80% | | | stretch, met |
-| beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | met (project row) |
-| r, clock probe running against idle | isolate | 0.005 | 0.0059 | | 0.0019 | open (project row) |
-| settled IOUT, clock probe running against idle | isolate | 2 uV | 4.9 uV | | 8.4 uV | open (project row) |
-| ROM-synchronous error, peak, rebuilt | supply (studies/) | 5 mV | 31.8 mV | | | open (project row, outside CI) |
-| DC error on 30 fF behind 20 kohm, worst node | source (studies/) | 10 mV | 18.6 mV | | | open (project row, outside CI) |
+| Row | Bench | Limit | typical | slow_cold | fast_hot | mismatch, 5 samples | Status |
+|---|---|---|---|---|---|---|---|
+| whole circuit, function failures | whole | 0 | 0 of 902 checks | 0 of 902 | 0 of 902 | 0 of 902 in each | met |
+| bitline error, rms | whole | 15 mV (typical), 30 mV | 1.81 mV | 1.57 mV | 4.11 mV | 1.86 to 2.02 mV | met |
+| bitline error with readout noise, 64 averages | whole | 15 mV (typical) | 3.64 mV | 3.38 mV | 4.76 mV | 3.47 to 3.62 mV | met (project row) |
+| SE rise time excess | whole | 300 ps | 103.3 ps | 132.3 ps | 107.3 ps | 79.8 to 114.9 ps | met |
+| calibrated DC error | dc | 10 mV | 3.00 mV | 2.36 mV | 2.88 mV | | met |
+| added capacitance, bitline | load | 5% | 3.89% | 4.17% | 3.70% | | met |
+| added capacitance, SE | load | 12 fF | 4.45 fF | 5.31 fF | 3.77 fF | | met |
+| added capacitance, ROM clock | load | 12 fF | 6.31 fF | 8.31 fF | 6.27 fF | | met |
+| leakage into a probed node | leak | 1 nA | | | 0.135 nA | | met (DC sweep; the transient is open) |
+| rail power, one probe at 0.1 V | power | 15 mW | 5.80 mW | | | | met |
+| saturation margin, M4 and select mirror | sat | 100 mV min | | 725.5 mV | 639.7 mV, 481.2 mV at VDDH 4.5 V | | met (project rows) |
+| hold nodes above ground, 0 V input | hold | 50 mV min | 162.7 mV | 187.0 mV | 131.1 mV, 131.3 mV at VDD 1.62 V | | met (project rows) |
+| sense margin, probes enabled from a stale hold | enable | 100 mV min | | 105.95 mV | | | met (project row) |
+| DOUT errors while probes are enabled | enable | 0 | | 0 | | | met (project row) |
+| control levels at VDD 1.62 V, VDDH 5.5 V | ctrl | 0 | | 0 of 80 | | | met (project row) |
+| control shifter slack at that pairing | ctrl | 1000 ps min | | 6378 ps | | | met (project row) |
+| control register bench, reset test | logic | 0 | 0 failures, 0 unknown | | | | met |
+| gm spread, sigma of 20 samples | gm | 3% | | | | 0.74% | stretch, met |
+| beat periods without one BEAT | beat | 0 | 0 of 2 | 0 of 2 | 0 of 2 | | met (project row) |
+| readout noise of one reading, at the input | noise | none | 8.70 mV | 7.65 mV | 8.88 mV | | stretch |
+| r, clock probe running against idle | isolate | 0.005 | 0.0058 | 0.0037 | 0.0033 | | open (project row) |
+| settled IOUT, clock probe running against idle | isolate | 2 uV | 4.1 uV | 4.6 uV | 8.3 uV | | open (project row) |
+| ROM-synchronous error, peak, rebuilt | supply (studies/) | 5 mV | 31.8 mV | | | | open (project row, outside CI) |
+| DC error on 30 fF behind 20 kohm, worst node | source (studies/) | 10 mV | 18.6 mV | | | | open (project row, outside CI) |
 
-The whole figures are from three runs at the three corners without mismatch samples, and the isolate figures from its runs at a 10 ps maximum step (see Convergence in the time step in doc/design_notes.md). The DC error figures are from the dc bench at typical and fast_hot. Against the figures before the holds were graded and the register got its preset (CI of 00b4f1a), the bitline error moved by 0.10, 0.09 and 0.06 mV and the SE rise excess by 0.9, 21.0 and 0.4 ps at typical, slow_cold and fast_hot, and the function checks went from 800 to 902 with the longer run.
+The DC error at slow_cold, the supply and the source figures come from `signoff sim` runs of their benches on the same circuit (doc/design_notes.md). The isolate figures are at the deck's 20 ps step. At a 10 ps step they are 0.0059 and 4.9 uV at typical and 0.0019 and 8.4 uV at fast_hot (see Convergence in the time step in doc/design_notes.md). Against the figures before the holds were graded and the register got its preset (CI of 00b4f1a), the bitline error moved by 0.10, 0.09 and 0.06 mV and the SE rise excess by 0.9, 21.0 and 0.4 ps at typical, slow_cold and fast_hot, and the function checks went from 800 to 902 with the longer run. The rail power rose from 4.93 mW because the four lift dividers now draw from VDDH.
 
-The calibration levels run from -0.1 V to 2.1 V, because SE and the ROM clock dip up to 105 mV below ground just before they rise (doc/design_notes.md), so the VCAL source must reach -0.1 V. Every deck runs at trap integration with reltol 1e-4 and trtol 1, with the KLU solver. The convergence check in doc/design_notes.md puts that setting within 0.66 mV of a tight reference at typical, and the maximum step of 100, 20 or 10 ps moves the dc and isolate readings by 1.0 to 1.4 mV at the input without a trend, so the tolerance and not the step sets the floor (convergence_check in signoff/pending). The whole run is 884 sampling cycles and costs about 4.4 CPU seconds a cycle, and about 7 a cycle when it shares the 8 cores with seven other simulations, against the 12 CPU minutes a run that a two-core machine needs (cpu_budget in signoff/pending). .ci/run prints its wall time and the CPU time of all that it ran. doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of the whole run at typical against their nodes (plotted by benches/whole/plot.tcl).
+The calibration levels run from -0.1 V to 2.1 V, because SE and the ROM clock dip up to 105 mV below ground just before they rise (doc/design_notes.md), so the VCAL source must reach -0.1 V. Every deck runs at trap integration with reltol 1e-4 and trtol 1, with the KLU solver. The convergence check in doc/design_notes.md puts that setting within 0.66 mV of a tight reference at typical, and the maximum step of 100, 20 or 10 ps moves the dc and isolate readings by 1.0 to 1.4 mV at the input without a trend, so the tolerance and not the step sets the floor (convergence_check in signoff/pending). The whole run is 884 sampling cycles. In that CI run it cost 5.5 to 6.5 CPU seconds a cycle, about 90 CPU minutes, against the 12 that a two-core machine needs, and .ci/run took 7399 s of wall time and 912 CPU minutes (cpu_budget in signoff/pending). doc/rebuilt_typical.png shows the rebuilt bitline and sense enable of the whole run at typical against their nodes (plotted by benches/whole/plot.tcl).
 
 ### Readout noise
 

@@ -309,8 +309,8 @@ The probe's load therefore fits 5% of the bitline at slow_cold, with 0.8% to spa
 - The first lift came from 0.3 VDD, so at fast_hot with VDD at 1.62 V against VDDH at 5.5 V the hold floor fell to 51.7 mV. VLIFT now follows VDDH (see Supply pairings).
 - The RUN, SEL and CALM shifters at W 1 lost every rising control at slow_cold with VDD at 1.62 V against VDDH at 5.5 V. Their input NMOS are now W 4 (see Supply pairings).
 
-- In the clean-clone CI of 3ec6226 the dc bench at slow_cold was stopped by its 30-minute limit, and dc_error was not measured there. With the graded holds the bench is 732 cycles, and at typical it took 29 minutes while the eight whole runs shared the cores. Its limit is now 60 minutes.
-- In the same CI the planted preset fault was not caught. The fault run patched rtl/kaosa_ctrl.sv in its copy of the project, but the enable bench co-simulates the compiled register, and the copy kept the build/rtl of the unpatched source, so the margin stayed at 105.95 mV. The fault now rebuilds the register (`make -B rtl`) after the patch.
+- In the clean-clone CI of 3ec6226 the dc bench at slow_cold was stopped by its 30-minute limit, and dc_error was not measured there. With the graded holds the bench is 732 cycles, and at typical it took 29 minutes while the eight whole runs shared the cores. Run again while the CI run finished its last benches, it took about 23 CPU minutes and gave 2.36 mV (signoff sim, schematic). Its limit is now 60 minutes.
+- In the same CI the planted preset fault was not caught. The fault run patched rtl/kaosa_ctrl.sv in its copy of the project, but the enable bench co-simulates the compiled register, and the copy kept the build/rtl of the unpatched source, so the margin stayed at 105.95 mV. The fault now rebuilds the register (`make -B rtl`) after the patch, and its run gives 82.19 mV, which fails the row (signoff run --only faults in a clean clone, the fault's own run; the clean baseline of that run was stopped).
 
 The ROM column's own failures are in doc/rom_column.md, and those of the control register in doc/kaosa_ctrl.md.
 - In the whole circuit (make check, schematic) the calibrations measured r of 0.67 to 0.75 at some levels, against 0.57 to 0.62 for the core alone in the dc bench, so 14-cycle holds were refused on probe 1 at typical, on probes 1 and 2 at slow_cold and on probes 0 and 1 at fast_hot. At fast_hot the 2.1 V level of probe 2 and the 0 V level in the dc bench did not settle at all (ratio just above 1). The SE and clock probes, whose nodes sit at 0 V for half the period, gave currents up to 50 uV of IOUT past the end of the calibrated span, beyond its 5 mV margin, and were refused. With no rebuilt clock no waveform is judged, so bitline_error and se_rise_excess are not measured yet. We have not yet separated how much of the scatter in r is numerical (reltol 1e-3 on IOUT) and how much is coupling from the ROM's activity into the hold nodes. In mismatch sample 3 at typical only the SE probe was refused, and the chain worked end to end: the bitline was rebuilt to 7.15 mV rms and the reference bitline to 7.43 mV rms over 100 samples each, and the rebuilt clock's fall came 16 ps early (whole bench, schematic). This is the first recorded attempt on the function rows.
@@ -373,7 +373,7 @@ The separate sampler branch is the only mend that helps, and it is a matter of t
 
 ## Open items
 
-- The whole run takes 884 sampling cycles and costs about 50 CPU minutes at the configuration's setting, against 12 (see CPU time of a whole run).
+- The whole run takes 884 sampling cycles and cost about 90 CPU minutes in the clean-clone CI of 3ec6226, against 12 (see CPU time of a whole run).
 - The cubic fit leaves 0.4 to 1.7 mV rms in the dc bench at 100, 20 and 10 ps maximum steps alike (see Convergence in the time step), but 5.5 to 8.0 mV in the earlier 15-level scratch sweeps of the hold section. That deck differs from the dc bench in more than its step, and the cause of its larger residual is not settled.
 - The pedestal of a probe depends on its node's impedance at the instant M1 opens, so the calibration source of each probe is matched to one kind of node. A node unlike the bitline or the ROM column's SE and clock carries an offset of its own (see Calibration source).
 - The lift raises the kick on the probed node as M1 closes from 11.8 mV to 17.6 mV at typical (hold bench, 120 fF behind 1 kohm). Without the lift the kick is already above a few millivolts. Every ROM read of the whole runs is still correct.
