@@ -12,20 +12,9 @@ namespace eval source {
     }
 }
 
-# Probe 0 alone, calibrated and then tracking its node at the dc bench's test
-# levels. Returns a dict: cycles and one segment as dc::plan gives it.
+# Probe 0 alone, planned as the dc bench plans it: calibrated, then tracking its
+# node at the dc bench's test levels. Returns a dict: cycles and that one segment.
 proc source::plan {} {
-    set n 3
-    set start $n
-    incr n $whole::preset
-    set sweep [whole::sweep 0 n]
-    set track $n
-    set levels {}
-    foreach level $dc::tests {
-        lappend levels [list $level $n $dc::test_hold]
-        incr n $dc::test_hold
-    }
-    set segment [dict create probe 0 start $start sweep $sweep track $track tests $levels]
-    incr n
-    dict create cycles [expr {$n + 1}] segment $segment
+    set plan [dc::plan {0}]
+    dict create cycles [dict get $plan cycles] segment [lindex [dict get $plan segments] 0]
 }
